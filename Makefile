@@ -1,0 +1,51 @@
+CELLS := integrator_ox integrator_red
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG := signoff/frontend.toml
+
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+.PHONY: all layout netlist signoff check test test-rings rings crossings runtimes clean
+
+all: layout netlist signoff
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/gds build/mag
+	$(MAGIC) $< > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+# xschem exits 0 without a netlist where HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o ../build/netlist -N $*.spice $*.sch > ../build/$*.netlist.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+
+signoff: layout netlist
+	signoff run $(CONFIG)
+
+check: test signoff
+
+test: test-rings rings
+
+test-rings:
+	tests/check_ring/run
+
+rings: layout
+	layout/check_ring build/mag/integrator_ox.mag vss mcas mrst mdum
+	layout/check_ring build/mag/integrator_red.mag vss mcas mrst mdum
+
+crossings: layout netlist
+	for corner in fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold; do \
+		signoff sim $(CONFIG) reset --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

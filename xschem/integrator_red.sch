@@ -1,0 +1,150 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+F {}
+E {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mcas
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 30 0 1 {name=p1 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -20 0 0 0 {name=p2 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 -30 0 1 {name=p3 sig_type=std_logic lab=we}
+C {lab_pin.sym} 20 0 0 1 {name=p4 sig_type=std_logic lab=we}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mrst
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 1 {name=p5 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 180 0 0 0 {name=p6 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 220 30 0 1 {name=p7 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 220 0 0 1 {name=p8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Mdum
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 1 {name=p9 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 380 0 0 0 {name=p10 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 420 30 0 1 {name=p11 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 420 0 0 1 {name=p12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=Mt0
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 1 {name=p13 sig_type=std_logic lab=bp0}
+C {lab_pin.sym} -20 200 0 0 {name=p14 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 20 230 0 1 {name=p15 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 20 200 0 1 {name=p16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=Mt1
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=p17 sig_type=std_logic lab=bp1}
+C {lab_pin.sym} 180 200 0 0 {name=p18 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 220 230 0 1 {name=p19 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 220 200 0 1 {name=p20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=Mt2
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 170 0 1 {name=p21 sig_type=std_logic lab=bp2}
+C {lab_pin.sym} 380 200 0 0 {name=p22 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 420 230 0 1 {name=p23 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 420 200 0 1 {name=p24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=Mt3
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 170 0 1 {name=p25 sig_type=std_logic lab=bp3}
+C {lab_pin.sym} 580 200 0 0 {name=p26 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 620 230 0 1 {name=p27 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 620 200 0 1 {name=p28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cbase
+model=cap_cmim
+w=1.55e-6
+l=1.55e-6
+m=41
+spiceprefix=X}
+C {lab_pin.sym} 0 370 0 1 {name=p29 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 0 430 0 1 {name=p30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=Ct0
+model=cap_cmim
+w=1.55e-6
+l=1.55e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 150 370 0 1 {name=p31 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 150 430 0 1 {name=p32 sig_type=std_logic lab=bp0}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=Ct1
+model=cap_cmim
+w=1.55e-6
+l=1.55e-6
+m=2
+spiceprefix=X}
+C {lab_pin.sym} 300 370 0 1 {name=p33 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 300 430 0 1 {name=p34 sig_type=std_logic lab=bp1}
+C {sg13g2_pr/cap_cmim.sym} 450 400 0 0 {name=Ct2
+model=cap_cmim
+w=1.55e-6
+l=1.55e-6
+m=4
+spiceprefix=X}
+C {lab_pin.sym} 450 370 0 1 {name=p35 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 450 430 0 1 {name=p36 sig_type=std_logic lab=bp2}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=Ct3
+model=cap_cmim
+w=1.55e-6
+l=1.55e-6
+m=8
+spiceprefix=X}
+C {lab_pin.sym} 600 370 0 1 {name=p37 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 600 430 0 1 {name=p38 sig_type=std_logic lab=bp3}
+C {sg13g2_pr/cap_cmim.sym} 750 400 0 0 {name=Cdum
+model=cap_cmim
+w=1.55e-6
+l=1.55e-6
+m=34
+spiceprefix=X}
+C {lab_pin.sym} 750 370 0 1 {name=p39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 750 430 0 1 {name=p40 sig_type=std_logic lab=vss}
+C {iopin.sym} -400 0 0 0 {name=p100 lab=vss}
+C {iopin.sym} -400 40 0 0 {name=p101 lab=we}
+C {iopin.sym} -400 80 0 0 {name=p102 lab=vcas}
+C {iopin.sym} -400 120 0 0 {name=p103 lab=vc}
+C {iopin.sym} -400 160 0 0 {name=p104 lab=vpre}
+C {iopin.sym} -400 200 0 0 {name=p105 lab=rst}
+C {iopin.sym} -400 240 0 0 {name=p106 lab=rst_n}
+C {iopin.sym} -400 280 0 0 {name=p107 lab=trim0}
+C {iopin.sym} -400 320 0 0 {name=p108 lab=trim1}
+C {iopin.sym} -400 360 0 0 {name=p109 lab=trim2}
+C {iopin.sym} -400 400 0 0 {name=p110 lab=trim3}
