@@ -15,7 +15,7 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/gds build/mag
-	$(MAGIC) $< > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
 netlist: $(CELLS:%=build/netlist/%.spice)
