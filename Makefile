@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist signoff check test test-rings rings crossings runtimes clean
+.PHONY: all layout netlist signoff check test test-rings rings crossings injection clean
 
 all: layout netlist signoff
 
@@ -49,3 +49,11 @@ crossings: layout netlist
 
 clean:
 	rm -rf build spec
+
+# bare reset switch against equation 3.9, typical corner only
+injection:
+	mkdir -p build/injection
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/injection/
+	cp benches/injection.sp build/injection/
+	cd build/injection && ngspice -b injection.sp > injection.log 2>&1 || { tail injection.log; exit 1; }
+	grep -E '^(vth|red|ox)_.* = ' build/injection/injection.log
