@@ -1,0 +1,53 @@
+Design review findings
+======================
+
+The plan of the front end was reviewed before any cell was drawn, and ten findings (R1 to R10) were taken into it. This table tracks each finding through the cells and benches that answer it. A finding is closed only when the test named for it has run on extracted netlists and passed. Figures are quoted in ``doc/integrators.md`` with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 44
+
+   * - Id
+     - State
+     - Fix in the design
+     - Test and where it stands
+   * - R1
+     - open
+     - Clock period table from P S below 1 %, rounded down to 10 ns x 2^k.
+     - Needs the period generator and the conversion bench. Neither is built.
+   * - R2
+     - open
+     - No park switch. The OTA and cascode loops run through power-down at one fixed bias. The integrators have no switch between the electrode and the cascode source.
+     - Needs the conversion bench at 20 pA started 20 us after ``pd`` falls, and the power-down bench. Neither is built.
+   * - R3
+     - integrators done, channel open
+     - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vdd``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. A deselected plate floats above ``vpre_ox``-side junction levels in the oxidation channel and above ``vpre_red`` in the reduction channel, so neither switch is forward biased or turned on by the swing.
+     - ``trim`` rows on the extracted integrators at typical, slow_cold and fast_hot, and ``make crossings`` at fast_hot_passives_high. The rows hold the 20 nA and 20 pA capacitances within 1 % at codes 0, 7 and 15, the trim span above 28 % and the step below 2 %.
+   * - R4
+     - integrators done, channel open
+     - The reduction cascode sits in its own n-well tied to its source, the electrode.
+     - The layout is held to it by LVS (the cascode body is on ``we``). The conversion bench at 600 nA at the low end of ``vset_red`` is not built.
+   * - R5
+     - integrators done, channel open
+     - Reduction node reset to 0.2 V (``vpre_red``). Reset switches 0.3/1 um. The dummies (0.2/0.6 um pmos, 0.2/0.5 um nmos) are smaller than half size, because a 10 ns edge leaves about a third of the channel charge on the node rather than half. The sizes were chosen by a sweep of the schematic and checked on the extracted cells.
+     - ``reset_charge`` and ``reset_leak`` rows on the extracted integrators at typical, slow_cold and fast_hot, and the hot crossings in ``make crossings``. Equation 3.9 is compared with the bare switch in ``doc/integrators.md``.
+   * - R6
+     - open
+     - Ramps continue the quadratic to the capacitor start level at 780.6 us.
+     - Needs the ramp generator and its test. Not built.
+   * - R7
+     - integrators done, channel open
+     - Linear budget of 7 %, cascode 10 um long, comparator offset cancelled.
+     - Both cascodes are 2/10 um. The per-corner budget sum needs the comparator and the conversion bench.
+   * - R8
+     - open
+     - Every run goes to a fixed stop, and times are measured as the time for which ``done`` is not high.
+     - Needs the conversion bench and the shorted-reset fault.
+   * - R9
+     - integrators done
+     - One calibration conversion, short runs, edge-only clock, a measured table of runs.
+     - ``integrate`` bench (780 us at 20 pA on both integrators) timed in ``doc/runtimes.md``, with the whole CI run.
+   * - R10
+     - open
+     - The noise row measures the front end's own noise with the Faradaic source at the pin.
+     - Needs the noise bench. Not built.
