@@ -1,0 +1,29 @@
+namespace eval cell {
+    variable library [file dirname [file normalize [info script]]]
+}
+foreach part {draw guard_ring cap_array trim_switches} {
+    source [file join $cell::library $part.tcl]
+}
+
+# start_cell NAME: a fresh top cell, its views to be written under build/mag
+proc start_cell {name} {
+    file mkdir build/mag build/gds
+    cd build/mag
+    file delete -force $name.mag ../gds/$name.gds
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+proc finish_cell {name} {
+    select top cell
+    select clear
+    writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    gds write ../gds/$name.gds
+    foreach file [list $name.mag ../gds/$name.gds] {
+        if {![file exists $file]} {
+            error "[file tail $file] was not written"
+        }
+    }
+    cd ../..
+}
