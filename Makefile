@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist signoff check test test-rings rings crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-rings rings crossings injection clean
 
 all: layout netlist signoff
 
@@ -28,7 +28,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 		-o ../build/netlist -N $*.spice $*.sch > ../build/$*.netlist.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 
-signoff: layout netlist
+# the kit's extraction with parallel MIM units merged; the sign-off simulates it
+extract: $(CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_mim.tcl
+	signoff extract signoff/extract.toml $* > build/$*.extract.log 2>&1 || { tail -20 build/$*.extract.log; exit 1; }
+	tclsh layout/merge_mim.tcl build/extracted/$*.spice $@
+
+signoff: layout netlist extract
 	signoff run $(CONFIG)
 
 check: test signoff
@@ -42,7 +49,7 @@ rings: layout
 	layout/check_ring build/mag/integrator_ox.mag vss mcas mrst mdum
 	layout/check_ring build/mag/integrator_red.mag vss mcas mrst mdum
 
-crossings: layout netlist
+crossings: layout netlist extract
 	for corner in fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold; do \
 		signoff sim $(CONFIG) reset --corner $$corner || exit 1; \
 	done
