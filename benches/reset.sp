@@ -33,7 +33,7 @@ vt3 t3 0 0
 xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
 ipulse_red 0 vc_red pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
 
-.options method=gear reltol=1e-5 abstol=1e-16 vntol=1e-8 chgtol=1e-18
+.options method=gear reltol=1e-4 gmin=1e-15
 
 .control
 tran 10n 780u
