@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-rings rings crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-merge test-rings rings crossings injection clean
 
 all: layout netlist signoff
 
@@ -40,7 +40,10 @@ signoff: layout netlist extract
 
 check: test signoff
 
-test: test-rings rings
+test: test-rings test-merge rings
+
+test-merge:
+	tests/merge_mim/run
 
 test-rings:
 	tests/check_ring/run

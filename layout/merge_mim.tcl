@@ -33,6 +33,14 @@ set channel [open $input r]
 set lines [split [read $channel] \n]
 close $channel
 
+set number 0
+foreach line $lines {
+    incr number
+    if {[string match +* $line]} {
+        fail "$input line $number: continuation lines are not handled"
+    }
+}
+
 set result {}
 set inside {}
 set merged 0
@@ -41,10 +49,6 @@ foreach line $lines {
     incr number
     set where "$input line $number"
     set words [regexp -all -inline {\S+} $line]
-
-    if {[string match +* $line]} {
-        fail "$where: continuation lines are not handled"
-    }
     if {[string match -nocase .subckt* $line]} {
         if {$inside ne ""} {
             fail "$where: .subckt inside $inside"
