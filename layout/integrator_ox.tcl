@@ -29,13 +29,15 @@ if {[catch {
     set inner [list 0 0 [expr {$well_right + 0.72}] [expr {$vc_y + 0.5}]]
     set port_y [expr {[lindex $inner 1] - 1.5}]
 
-    # trim switches right of the ring
-    set switches [trim_switches sg13_hv_pmos 1.0 1.0 4 [expr {[lindex $inner 2] + 1.26}] 0.3 nwell $port_y]
-
     # capacitor array above, its vc exit over the dummy
     set exit_x [expr {([lindex [pin mdum D] 0] + [lindex [pin mdum S] 0]) / 2.0}]
-    set caps [cap_array base 41 trims {1 2 4 8} taps [dict get $switches drains] \
-        exit_x $exit_x bottom [expr {[lindex $inner 3] - 0.6}]]
+    set caps [cap_array base 36 size 1.6 exit_x $exit_x bottom [expr {[lindex $inner 3] - 0.6}]]
+
+    # trim switches right of the array, each below its own trim group
+    set group_pitch [expr {[dict get $caps geometry pitch] + 1.0}]
+    set switches [trim_switches sg13_hv_pmos 1.0 1.0 4 [expr {[lindex [dict get $caps box] 2] + 1.5}] 0.3 \
+        nwell $port_y $group_pitch]
+    trim_array $caps trims {1 2 4 8} taps [dict get $switches drains]
 
     guard_ring vss {*}$inner
 

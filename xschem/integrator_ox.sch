@@ -91,49 +91,49 @@ C {lab_pin.sym} 620 170 0 1 {name=p27 sig_type=std_logic lab=vpre}
 C {lab_pin.sym} 620 200 0 1 {name=p28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cbase
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
-m=41
+w=1.6e-6
+l=1.6e-6
+m=36
 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=p29 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 0 430 0 1 {name=p30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=Ct0
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
+w=1.6e-6
+l=1.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 150 370 0 1 {name=p31 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 150 430 0 1 {name=p32 sig_type=std_logic lab=bp0}
 C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=Ct1
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
+w=1.6e-6
+l=1.6e-6
 m=2
 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 1 {name=p33 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 300 430 0 1 {name=p34 sig_type=std_logic lab=bp1}
 C {sg13g2_pr/cap_cmim.sym} 450 400 0 0 {name=Ct2
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
+w=1.6e-6
+l=1.6e-6
 m=4
 spiceprefix=X}
 C {lab_pin.sym} 450 370 0 1 {name=p35 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 450 430 0 1 {name=p36 sig_type=std_logic lab=bp2}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=Ct3
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
+w=1.6e-6
+l=1.6e-6
 m=8
 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=p37 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 600 430 0 1 {name=p38 sig_type=std_logic lab=bp3}
 C {sg13g2_pr/cap_cmim.sym} 750 400 0 0 {name=Cdum
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
-m=33
+w=1.6e-6
+l=1.6e-6
+m=26
 spiceprefix=X}
 C {lab_pin.sym} 750 370 0 1 {name=p39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 750 430 0 1 {name=p40 sig_type=std_logic lab=vss}

@@ -1,7 +1,7 @@
 namespace eval cap_array {
     variable size 1.5
 
-    # MIM.c, MIM.b, M5.e, TM1.a, TM1.b, TV1.a, MIM.d and M4.b
+    # MIM.c, MIM.b, M5.e, TM1.a, TM1.b, TV1.a and MIM.d
     variable rules {
         plate_enclosure 0.6
         mim_space 0.6
@@ -10,18 +10,15 @@ namespace eval cap_array {
         top_space 1.64
         cut 0.42
         cut_enclosure 0.36
-        track_space 0.21
     }
 
-    # drawn trim tracks, and the generator's own inset of the top plate contact
-    variable track_width 0.3
+    # the generator's own inset of the top plate contact
     variable contact_inset 0.2
 }
 
-# geometry of a unit of the given size: plate, pitch, trim via and tracks
-proc cap_array::geometry {size tracks} {
+# geometry of a unit of the given size: plate, pitch, top contact inset and tap via
+proc cap_array::geometry {size} {
     variable rules
-    variable track_width
     variable contact_inset
     dict with rules {}
 
@@ -39,19 +36,10 @@ proc cap_array::geometry {size tracks} {
         error "a $size um unit has no room for a top plate contact"
     }
 
-    # trim vias sit in the plate margin beside the MIM, the tracks spread over the plate
-    set via [dict get $::draw::via_size via4]
+    # tap vias sit in the plate margin beside the MIM
     set via_x [expr {($size + $plate) / 4.0}]
-    set reach [expr {$plate / 2.0 - $via}]
-    set offsets {}
-    for {set k 0} {$k < $tracks} {incr k} {
-        lappend offsets [snap [expr {$tracks == 1 ? 0 : -$reach + 2 * $reach * $k / ($tracks - 1)}]]
-    }
-    if {$tracks > 1 && 2 * $reach / ($tracks - 1) - $track_width < $track_space} {
-        error "$tracks trim tracks do not fit under a $size um unit"
-    }
     return [dict create plate $plate pitch $pitch inset [snap $inset] via_x [snap $via_x] \
-        offsets $offsets track $track_width strap $top_width]
+        strap $top_width]
 }
 
 # interior columns and rows for count units: least waste, then most square
@@ -77,127 +65,34 @@ proc cap_array::shape {count} {
     return [lrange $best 0 1]
 }
 
-# every base and dummy plate reaches the dummy ring through plate-to-plate bridges
-proc cap_array::connected {roles columns rows} {
-    set seen [dict create 0,0 1]
-    set queue {{0 0}}
-    while {[llength $queue]} {
-        set queue [lassign $queue site]
-        lassign $site i j
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-            set next [expr {$i + $di}],[expr {$j + $dj}]
-            if {[dict exists $roles $next] && [dict get $roles $next] in {base dummy}
-                    && ![dict exists $seen $next]} {
-                dict set seen $next 1
-                lappend queue [list [expr {$i + $di}] [expr {$j + $dj}]]
-            }
-        }
-    }
-    dict for {site role} $roles {
-        if {$role in {base dummy} && ![dict exists $seen $site]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-proc cap_array::distance {site others} {
-    lassign $site i j
-    set nearest 1e9
-    foreach other $others {
-        lassign $other k l
-        set nearest [expr {min($nearest, hypot($i - $k, $j - $l))}]
-    }
-    return $nearest
-}
-
-# trim units: an odd unit at the centre, the rest in centrosymmetric pairs,
-# each pair as far as possible from the trim units already placed
-proc cap_array::assign {roles columns rows trims} {
-    set centre [list [expr {($columns + 1) / 2.0}] [expr {($rows + 1) / 2.0}]]
-    set placed {}
-    set bit 0
-    foreach count $trims {
-        set left $count
-        if {$left % 2} {
-            set best {}
-            dict for {site role} $roles {
-                lassign [split $site ,] i j
-                if {$role ne "base"} {
-                    continue
-                }
-                set score [distance [list $i $j] [list $centre]]
-                set trial [dict replace $roles $site t$bit]
-                if {($best eq "" || $score < [lindex $best 1]) && [connected $trial $columns $rows]} {
-                    set best [list $site $score]
-                }
-            }
-            if {$best eq ""} {
-                error "no site for the odd unit of trim bit $bit"
-            }
-            dict set roles [lindex $best 0] t$bit
-            lappend placed [split [lindex $best 0] ,]
-            incr left -1
-        }
-        while {$left > 0} {
-            set best {}
-            dict for {site role} $roles {
-                lassign [split $site ,] i j
-                set mirror [expr {$columns + 1 - $i}],[expr {$rows + 1 - $j}]
-                if {$role ne "base" || $mirror eq $site || [dict get $roles $mirror] ne "base"} {
-                    continue
-                }
-                set pair [list [list $i $j] [split $mirror ,]]
-                set score [expr {min([distance [lindex $pair 0] [concat $placed [lrange $pair 1 1]]],
-                                     [distance [lindex $pair 1] $placed])}]
-                if {$placed eq ""} {
-                    set score [distance [lindex $pair 0] [list $centre]]
-                }
-                set trial [dict replace $roles $site t$bit $mirror t$bit]
-                if {($best eq "" || $score > [lindex $best 2]) && [connected $trial $columns $rows]} {
-                    set best [list $site $mirror $score]
-                }
-            }
-            if {$best eq ""} {
-                error "no site pair for trim bit $bit"
-            }
-            lassign $best site mirror
-            dict set roles $site t$bit
-            dict set roles $mirror t$bit
-            lappend placed [split $site ,] [split $mirror ,]
-            incr left -2
-        }
-        incr bit
-    }
-    return $roles
-}
-
-# cap_array size S base N trims {1 2 4 8} taps {{x y} ...} exit_x X bottom Y
+# cap_array size S base N exit_x X bottom Y
 #
-# Unit array with a ring of dummies.  The top plates of the active units join on
+# Unit array with a ring of dummies.  The top plates of the units join on
 # TopMetal1 and leave through one empty site of the bottom dummy row, where vc
 # comes down to metal2 at exit_x.  Base and dummy bottom plates form one metal5
-# net (anchored as vss).  Each trim group's plates join on metal4 tracks under
-# its rows, which meet a metal3 tap running down to that group's tap point.
+# net (anchored as vss).  The middle row's strap also leaves through an empty
+# site of the right dummy column, to the trim groups of trim_array.
 proc cap_array {args} {
     variable ::cap_array::size
 
-    set options [dict merge [list size $size base 41 trims {1 2 4 8} taps {} exit_x 0 bottom 0 net vss] $args]
+    set options [dict merge [list size $size base 41 exit_x 0 bottom 0 net vss] $args]
     dict with options {}
-    set geometry [cap_array::geometry $size [llength $trims]]
+    set geometry [cap_array::geometry $size]
     dict with geometry {}
-    if {[llength $taps] != [llength $trims]} {
-        error "cap_array needs one tap point for each of the [llength $trims] trim bits"
+    lassign [cap_array::shape $base] columns rows
+    if {$rows < 3} {
+        error "a $base unit array has too few rows for the trim strap to leave"
     }
-    set count [expr {$base + [tcl::mathop::+ {*}$trims]}]
-    lassign [cap_array::shape $count] columns rows
-    set spares [expr {$columns * $rows - $count}]
+    set spares [expr {$columns * $rows - $base}]
+    set far [expr {$columns + 1}]
+    set roof [expr {$rows + 1}]
+    set middle [expr {($rows + 1) / 2}]
 
     # roles
     set roles [dict create]
-    for {set j 0} {$j <= $rows + 1} {incr j} {
-        for {set i 0} {$i <= $columns + 1} {incr i} {
-            if {$i == 0 || $j == 0 || $i == $columns + 1 || $j == $rows + 1
+    for {set j 0} {$j <= $roof} {incr j} {
+        for {set i 0} {$i <= $far} {incr i} {
+            if {$i == 0 || $j == 0 || $i == $far || $j == $roof
                     || ($j == $rows && $i > $columns - $spares)} {
                 dict set roles $i,$j dummy
             } else {
@@ -207,15 +102,15 @@ proc cap_array {args} {
     }
     set exit [expr {($columns + 1) / 2}]
     dict set roles $exit,0 exit
-    set roles [cap_array::assign $roles $columns $rows $trims]
+    dict set roles $far,$middle exit
 
     # site centres
     set half [expr {$pitch / 2.0}]
     set left [expr {$exit_x - $half - $exit * $pitch}]
-    for {set i 0} {$i <= $columns + 1} {incr i} {
+    for {set i 0} {$i <= $far} {incr i} {
         set x($i) [expr {$left + $half + $i * $pitch}]
     }
-    for {set j 0} {$j <= $rows + 1} {incr j} {
+    for {set j 0} {$j <= $roof} {incr j} {
         set y($j) [expr {$bottom + $half + $j * $pitch}]
     }
     set right [expr {$left + ($columns + 2) * $pitch}]
@@ -233,65 +128,23 @@ proc cap_array {args} {
     if {abs($unit_plate - $plate) > 0.001} {
         error "cap_cmim unit plate is $unit_plate um, not $plate um"
     }
-    set hplate [expr {$plate / 2.0}]
+    set sites {}
     dict for {site role} $roles {
-        if {$role eq "exit"} {
-            continue
+        if {$role ne "exit"} {
+            lassign [split $site ,] i j
+            lappend sites [list $x($i) $y($j)]
         }
-        lassign [split $site ,] i j
-        box values [snap [expr {$x($i) - $hplate}]]um [snap [expr {$y($j) - $hplate}]]um \
-            [snap [expr {$x($i) - $hplate}]]um [snap [expr {$y($j) - $hplate}]]um
-        getcell $unit
     }
-    select clear
+    cap_array::place $unit $plate $sites
 
     # metal5 bridges between base and dummy plates
-    set vss {base dummy}
-    for {set j 0} {$j <= $rows + 1} {incr j} {
-        for {set i 0} {$i <= $columns + 1} {incr i} {
-            set here [expr {[dict get $roles $i,$j] in $vss}]
-            set east [expr {$i <= $columns && [dict get $roles [expr {$i + 1}],$j] in $vss}]
-            set north [expr {$j <= $rows && [dict get $roles $i,[expr {$j + 1}]] in $vss}]
-            if {$here && $east} {
-                rect m5 [expr {$x($i) + $hplate}] [expr {$y($j) - $hplate}] \
-                    [expr {$x($i) + $pitch - $hplate}] [expr {$y($j) + $hplate}]
-            }
-            if {$here && $north} {
-                rect m5 [expr {$x($i) - $hplate}] [expr {$y($j) + $hplate}] \
-                    [expr {$x($i) + $hplate}] [expr {$y($j) + $pitch - $hplate}]
-            }
-            if {$here && $east && $north
-                    && [dict get $roles [expr {$i + 1}],[expr {$j + 1}]] in $vss} {
-                rect m5 [expr {$x($i) + $hplate}] [expr {$y($j) + $hplate}] \
-                    [expr {$x($i) + $pitch - $hplate}] [expr {$y($j) + $pitch - $hplate}]
-            }
+    set plates {}
+    dict for {site role} $roles {
+        if {$role in {base dummy}} {
+            lappend plates [split $site ,]
         }
     }
-
-    # bottom plates of the trim groups, down to the tap points
-    for {set bit 0} {$bit < [llength $trims]} {incr bit} {
-        lassign [lindex $taps $bit] bus tap_y
-        set offset [lindex $offsets $bit]
-        set high $tap_y
-        for {set j 1} {$j <= $rows} {incr j} {
-            set plates {}
-            for {set i 1} {$i <= $columns} {incr i} {
-                if {[dict get $roles $i,$j] eq "t$bit"} {
-                    via via4 [expr {$x($i) + $via_x}] [expr {$y($j) + $offset}]
-                    lappend plates [expr {$x($i) + $via_x}]
-                }
-            }
-            if {$plates ne ""} {
-                set track_y [expr {$y($j) + $offset}]
-                set start [tcl::mathfunc::min $bus {*}$plates]
-                set end [expr {max($start + $track, $bus, [tcl::mathfunc::max {*}$plates])}]
-                wire m4 $track $start $track_y $end $track_y
-                via via3 $bus $track_y
-                set high [expr {max($high, $track_y)}]
-            }
-        }
-        wire m3 0.4 $bus $tap_y $bus $high
-    }
+    cap_array::bridge $plates [array get x] [array get y] $pitch $plate
 
     # top plates: one strap per interior column, joined along the middle row
     set hstrap [expr {$strap / 2.0}]
@@ -303,20 +156,18 @@ proc cap_array {args} {
         rect m6 [expr {$x($i) - $hstrap}] [expr {$y(1) - $hstrap}] \
             [expr {$x($i) + $hstrap}] [expr {$y($last) + $hstrap}]
     }
-    set middle [expr {($rows + 1) / 2}]
     rect m6 [expr {$x(1) - $hstrap}] [expr {$y($middle) - $hstrap}] \
-        [expr {$x($columns) + $hstrap}] [expr {$y($middle) + $hstrap}]
+        [expr {$x($far) + $hstrap}] [expr {$y($middle) + $hstrap}]
 
     # exit of the top plates
     rect m6 [expr {$x($exit) - $hstrap}] [expr {$y(0) - $hstrap}] \
         [expr {$x($exit) + $hstrap}] [expr {$y(1)}]
     stack $x($exit) $y(0) 2 6
 
-    # dummy top plates: a TopMetal1 ring, open at the exit, tied down at its corners
-    set far [expr {$columns + 1}]
-    set roof [expr {$rows + 1}]
+    # dummy top plates: a TopMetal1 ring, open at both exits, tied down at its corners
     foreach {i1 j1 i2 j2} [list 0 0 [expr {$exit - 1}] 0  [expr {$exit + 1}] 0 $far 0 \
-                               0 $roof $far $roof  0 0 0 $roof  $far 0 $far $roof] {
+                               0 $roof $far $roof  0 0 0 $roof \
+                               $far 0 $far [expr {$middle - 1}]  $far [expr {$middle + 1}] $far $roof] {
         rect m6 [expr {$x($i1) - $hstrap}] [expr {$y($j1) - $hstrap}] \
             [expr {$x($i2) + $hstrap}] [expr {$y($j2) + $hstrap}]
     }
@@ -331,8 +182,8 @@ proc cap_array {args} {
     # vss anchors: the bridges of the bottom dummy row
     for {set i 0} {$i <= $columns} {incr i} {
         if {[dict get $roles $i,0] eq "dummy" && [dict get $roles [expr {$i + 1}],0] eq "dummy"} {
-            add_anchor $net m5 [expr {$x($i) + $hplate}] [expr {$y(0) - $hplate}] \
-                [expr {$x($i) + $pitch - $hplate}] [expr {$y(0) + $hplate}]
+            add_anchor $net m5 [expr {$x($i) + $plate / 2.0}] [expr {$y(0) - $plate / 2.0}] \
+                [expr {$x($i) + $pitch - $plate / 2.0}] [expr {$y(0) + $plate / 2.0}]
         }
     }
 
@@ -340,9 +191,128 @@ proc cap_array {args} {
     dict for {site role} $roles {
         incr dummies [expr {$role eq "dummy"}]
     }
+    set rows_y {}
+    for {set j 0} {$j <= $roof} {incr j} {
+        lappend rows_y $y($j)
+    }
     return [dict create \
         box [list $left $bottom $right $top] \
         vc [list $x($exit) $y(0)] \
         net_label [list [expr {$x(0) + $half}] $y(0)] \
-        dummies $dummies roles $roles]
+        dummies $dummies roles $roles unit $unit geometry $geometry \
+        rows_y $rows_y middle $middle strap_end [expr {$x($far) + $hstrap}] \
+        plate_end [expr {$x($far) + $plate / 2.0}]]
+}
+
+# one unit centred on each {x y} site
+proc cap_array::place {unit plate sites} {
+    set hplate [expr {$plate / 2.0}]
+    foreach site $sites {
+        lassign $site cx cy
+        set llx [snap [expr {$cx - $hplate}]]
+        set lly [snap [expr {$cy - $hplate}]]
+        box values ${llx}um ${lly}um ${llx}um ${lly}um
+        getcell $unit
+    }
+    select clear
+}
+
+# metal5 between the plates of neighbouring sites {i j}, corners filled where
+# four plates meet, so that the plates form one sheet
+proc cap_array::bridge {sites xs ys pitch plate} {
+    array set x $xs
+    array set y $ys
+    set hplate [expr {$plate / 2.0}]
+    set member [dict create]
+    foreach site $sites {
+        dict set member [join $site ,] 1
+    }
+    foreach site $sites {
+        lassign $site i j
+        set east [dict exists $member [expr {$i + 1}],$j]
+        set north [dict exists $member $i,[expr {$j + 1}]]
+        if {$east} {
+            rect m5 [expr {$x($i) + $hplate}] [expr {$y($j) - $hplate}] \
+                [expr {$x($i) + $pitch - $hplate}] [expr {$y($j) + $hplate}]
+        }
+        if {$north} {
+            rect m5 [expr {$x($i) - $hplate}] [expr {$y($j) + $hplate}] \
+                [expr {$x($i) + $hplate}] [expr {$y($j) + $pitch - $hplate}]
+        }
+        if {$east && $north && [dict exists $member [expr {$i + 1}],[expr {$j + 1}]]} {
+            rect m5 [expr {$x($i) + $hplate}] [expr {$y($j) + $hplate}] \
+                [expr {$x($i) + $pitch - $hplate}] [expr {$y($j) + $pitch - $hplate}]
+        }
+    }
+}
+
+# trim_array CAPS trims {1 2 4 8} taps {{x y} ...} depth D
+#
+# Trim units right of the array of cap_array (CAPS is what it returned).  Each
+# group stands in its own columns straight above its tap point, at most D units
+# high, its plates bridged into one metal5 sheet that touches no vss metal.  A
+# metal3 tap drops from the sheet's lowest plate to the tap point, clear of the
+# array.  The column straps meet the middle row's strap of the array.
+proc trim_array {caps args} {
+    set options [dict merge [list trims {1 2 4 8} taps {} depth 4] $args]
+    dict with options {}
+    dict with caps geometry {}
+    if {[llength $taps] != [llength $trims]} {
+        error "trim_array needs one tap point for each of the [llength $trims] trim bits"
+    }
+    set rows_y [dict get $caps rows_y]
+    set middle_y [lindex $rows_y [dict get $caps middle]]
+    set strap_end [dict get $caps strap_end]
+    set hstrap [expr {$strap / 2.0}]
+    set hplate [expr {$plate / 2.0}]
+    set ys {}
+    for {set j 0} {$j < [llength $rows_y]} {incr j} {
+        lappend ys $j [lindex $rows_y $j]
+    }
+
+    set previous [dict get $caps plate_end]
+    set last_x 0
+    set bit 0
+    foreach count $trims tap $taps {
+        lassign $tap tap_x tap_y
+        set columns [expr {($count + $depth - 1) / $depth}]
+        set rows [expr {($count + $columns - 1) / $columns}]
+        if {$rows + 1 >= [llength $rows_y]} {
+            error "trim bit $bit is taller than the array"
+        }
+        if {$tap_x - $hplate - $previous < $pitch - $plate} {
+            error "trim bit $bit overlaps its left neighbour"
+        }
+
+        # units
+        set sites {}
+        set centres {}
+        for {set k 0} {$k < $count} {incr k} {
+            set i [expr {$k / $rows}]
+            set j [expr {1 + $k % $rows}]
+            set x($i) [expr {$tap_x + $i * $pitch}]
+            lappend sites [list $i $j]
+            lappend centres [list $x($i) [lindex $rows_y $j]]
+        }
+        cap_array::place [dict get $caps unit] $plate $centres
+        cap_array::bridge $sites [array get x] $ys $pitch $plate
+
+        # tap below the lowest plate, outside its MIM
+        set via_y [expr {[lindex $rows_y 1] - $via_x}]
+        stack $tap_x $via_y 3 5
+        wire m3 0.4 $tap_x $tap_y $tap_x $via_y
+
+        # column straps, at least up to the middle row
+        set high [expr {max([lindex $rows_y $rows], $middle_y)}]
+        for {set i 0} {$i < $columns} {incr i} {
+            rect m6 [expr {$x($i) - $hstrap}] [expr {[lindex $rows_y 1] - $hstrap}] \
+                [expr {$x($i) + $hstrap}] [expr {$high + $hstrap}]
+        }
+        set previous [expr {$x([expr {$columns - 1}]) + $hplate}]
+        set last_x $x([expr {$columns - 1}])
+        array unset x
+        incr bit
+    }
+    rect m6 [expr {$strap_end - $hstrap}] [expr {$middle_y - $hstrap}] \
+        [expr {$last_x + $hstrap}] [expr {$middle_y + $hstrap}]
 }

@@ -1,15 +1,19 @@
-# trim_switches DEVICE W L COUNT X Y BODY PORT_Y
+# trim_switches DEVICE W L COUNT X Y BODY PORT_Y ?PITCH?
 #
-# A row of switches mt0, mt1, ... from (X, Y), gates at the bottom.  Drains end
-# on metal3 pads (the tap points of cap_array), sources join on a metal2 line
-# above the row, and gate lines run down to PORT_Y.  BODY is nwell (pmos, one
+# A row of switches mt0, mt1, ... from (X, Y), gates at the bottom, PITCH apart
+# (packed when 0).  Drains end on metal3 pads (the tap points of trim_array),
+# sources join on a metal2 line above the row, and gate lines run down to PORT_Y.  BODY is nwell (pmos, one
 # well) or substrate (nmos); its tie strip runs under the gates.
-proc trim_switches {device w l count x y body port_y} {
+proc trim_switches {device w l count x y body port_y {pitch 0}} {
     set switches {}
     for {set bit 0} {$bit < $count} {incr bit} {
         device mt$bit $device $x $y w $w l $l guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
         lappend switches mt$bit
-        set x [expr {[lindex [extent mt$bit] 2] + 0.3}]
+        set packed [expr {[lindex [extent mt$bit] 2] + 0.3}]
+        if {$pitch > 0 && $x + $pitch < $packed} {
+            error "trim switches $pitch um apart overlap"
+        }
+        set x [expr {$pitch > 0 ? $x + $pitch : $packed}]
     }
     set left [lindex [extent mt0] 0]
     lassign [lrange [extent [lindex $switches end]] 2 3] right top
