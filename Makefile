@@ -52,10 +52,17 @@ rings: layout
 	layout/check_ring build/mag/integrator_ox.mag vss mcas mrst mdum
 	layout/check_ring build/mag/integrator_red.mag vss mcas mrst mdum
 
+CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold
+
+# every bench at every crossing, then fail if any row missed
 crossings: layout netlist extract
-	for corner in fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold; do \
-		signoff sim $(CONFIG) reset --corner $$corner || exit 1; \
-	done
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in integrate reset trim; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec
