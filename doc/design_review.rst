@@ -21,16 +21,16 @@ The plan of the front end was reviewed before any cell was drawn, and ten findin
      - Needs the conversion bench at 20 pA started 20 us after ``pd`` falls, and the power-down bench. Neither is built.
    * - R3
      - integrators done, channel open
-     - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vdd``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. A deselected plate floats and follows the node. In the oxidation channel the pmos keeps its gate at ``vdd`` and its junctions reverse biased anywhere in the 1 V swing below 2.0 V, and in the reduction channel the nmos keeps a gate-source voltage of -0.2 V or less while the plate rises above ``vpre_red``.
+     - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vdd``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. Each group's bottom plates form their own metal5 sheet clear of the ``vss`` metal, so a deselected unit leaves about 2 % of its value on the node. A deselected plate floats and follows the node. In the oxidation channel the pmos keeps its gate at ``vdd`` and its junctions reverse biased anywhere in the 1 V swing below 2.0 V, and in the reduction channel the nmos keeps a gate-source voltage of -0.2 V or less while the plate rises above ``vpre_red``.
      - ``trim`` rows on the extracted integrators at typical, slow_cold and fast_hot, and ``make crossings`` at fast_hot_passives_high. The rows hold the 20 nA and 20 pA capacitances within 1 % at codes 0, 7 and 15, the trim span above 28 % and the step below 2 %.
    * - R4
      - integrators done, channel open
      - The reduction cascode sits in its own n-well tied to its source, the electrode.
      - The layout is held to it by LVS (the cascode body is on ``we``). The conversion bench at 600 nA at the low end of ``vset_red`` is not built.
    * - R5
-     - integrators done, channel open
+     - integrators built, leakage row open
      - Reduction node reset to 0.2 V (``vpre_red``). Reset switches 0.3/1 um. The dummies (0.2/0.6 um pmos, 0.2/0.5 um nmos) are smaller than half size, because a 10 ns edge leaves about a third of the channel charge on the node rather than half. The sizes were chosen by a sweep of the schematic and checked on the extracted cells.
-     - ``reset_charge`` and ``reset_leak`` rows on the extracted integrators at typical, slow_cold and fast_hot, and the hot crossings in ``make crossings``. Equation 3.9 is compared with the bare switch in ``doc/integrators.md``.
+     - ``reset_charge`` and ``reset_leak`` rows on the extracted integrators at typical, slow_cold and fast_hot, and the hot crossings in ``make crossings``. Equation 3.9 is compared with the bare switch in ``doc/integrators.md``. ``reset_charge`` is met everywhere. ``reset_leak`` misses at fast_hot and the hot crossings from the reduction cascode's drain edge (0.58 pA against 0.15 pA) and stands in ``signoff/pending``.
    * - R6
      - open
      - Ramps continue the quadratic to the capacitor start level at 780.6 us.

@@ -1,0 +1,29 @@
+# Runtimes
+
+Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Debian 13), from an empty `build/`, on the design of commit 856b6fc. Core-seconds are user plus system time. Each ngspice run uses one thread (`OMP_NUM_THREADS=1`).
+
+| Step | Command | Wall (s) | Core-seconds |
+|---|---|---|---|
+| Netlists | `make netlist` | 0.2 | 0.1 |
+| Layouts | `make layout` | 1.1 | 1.0 |
+| Extraction and MIM merge | `make extract` | 2.6 | 2.4 |
+| `check_ring` tests | `tests/check_ring/run` | 9.3 | 8.9 |
+| `merge_mim` tests | `tests/merge_mim/run` | 0.1 | 0.1 |
+| `check_ring` on both cells | `make rings` | 0.9 | 0.9 |
+| Whole sign-off | `signoff run signoff/frontend.toml` | 25.0 | 72.8 |
+
+| Bench | Corner | Wall (s) | Core-seconds |
+|---|---|---|---|
+| `reset` | typical | 19.8 | 19.9 |
+| `reset` | slow_cold | 18.9 | 19.0 |
+| `reset` | fast_hot | 15.3 | 15.4 |
+| `trim` | typical | 10.0 | 10.0 |
+| `trim` | slow_cold | 6.4 | 6.5 |
+| `trim` | fast_hot | 7.0 | 7.6 |
+| `integrate` | typical | 4.3 | 4.3 |
+| `integrate` | slow_cold | 3.1 | 3.1 |
+| `integrate` | fast_hot | 4.1 | 4.7 |
+
+The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 60 s for one 20 pA conversion of the whole front end. The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners) took 122 s of wall time.
+
+A whole sign-off runs six bench runs and one planted fault. The CI run of a clean clone (`.ci/run` with an empty `HOME`) took 31 s of wall time on 8 cores before the fault was added; the figure for the current commit is in the closing note of the work that added this file.
