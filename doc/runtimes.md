@@ -1,6 +1,6 @@
 # Runtimes
 
-Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Debian 13), from an empty `build/`, on the design of commit 856b6fc. Core-seconds are user plus system time. Each ngspice run uses one thread (`OMP_NUM_THREADS=1`).
+Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Debian 13), from an empty `build/`, on the design of commit 856b6fc. The CI rows are from the commit that added this table. Core-seconds are user plus system time. Each ngspice run uses one thread (`OMP_NUM_THREADS=1`).
 
 | Step | Command | Wall (s) | Core-seconds |
 |---|---|---|---|
@@ -26,4 +26,9 @@ Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Deb
 
 The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 60 s for one 20 pA conversion of the whole front end. The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners) took 122 s of wall time.
 
-A whole sign-off runs six bench runs and one planted fault. The CI run of a clean clone (`.ci/run` with an empty `HOME`) took 31 s of wall time on 8 cores before the fault was added; the figure for the current commit is in the closing note of the work that added this file.
+A whole sign-off runs six bench runs and one planted fault.
+
+| CI run of a clean clone (`.ci/run`, empty `HOME`) | Wall (s) | Core-seconds |
+|---|---|---|
+| 8 cores | 33.7 | 85.6 |
+| 2 cores (`taskset -c 0,1`) | 47.9 | 79.0 |
