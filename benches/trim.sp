@@ -34,7 +34,8 @@ vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
 xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* at the default abstol of 1 pA the 20 pA capacitance moved by up to 0.5 %
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13
 
 .control
 foreach code 0 7 15
