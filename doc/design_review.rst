@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the front end was reviewed before any cell was drawn, and ten findings (R1 to R10) were taken into it. This table tracks each finding through the cells and benches that answer it. A finding is closed only when the test named for it has run on extracted netlists and passed. Figures are quoted in ``doc/integrators.md`` with the run that made them.
+The plan of the front end carries ten design-review findings (R1 to R10), each with a fix and a test. This table tracks each finding through the cells and benches that answer it. A finding is closed only when the test named for it has run on extracted netlists and passed. Figures are quoted in ``doc/integrators.md`` with the run that made them.
 
 .. list-table::
    :header-rows: 1

@@ -61,13 +61,13 @@ Each figure is printed once for each channel, and every row holds at typical, sl
 
 ## Figures
 
-The figures below are from `signoff run signoff/frontend.toml` on the design of commit 856b6fc (extracted cells, merged MIM units), and the crossing column from `make crossings` on the same design. Each entry is the worse of the two channels.
+The figures below are from `signoff run signoff/frontend.toml` on the design of commit 856b6fc (extracted cells, merged MIM units), with the `trim` bench at abstol 1e-13 as committed after it, and the crossing column from `make crossings` on the same design. Each entry is the worse of the two channels.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst crossing |
 |---|---|---|---|---|---|
 | `reset_charge` | 0.11 fC | 0.031 fC | 0.033 fC | 0.054 fC | 0.090 fC (slow_fast_hot) |
 | `reset_leak` | 0.15 pA | 0.015 pA | 0.004 pA | 0.58 pA, missed | 0.58 pA (fast_hot_low), missed |
-| `trim` | 1 % | 0.79 % | 0.21 % | 0.52 % | 0.86 % (fast_hot_passives_high) |
+| `trim` | 1 % | 0.68 % | 0.21 % | 0.81 % | CROSSTRIM |
 | `trim_low` | 200 fF at most | 179.2 fF | 193.2 fF | 165.3 fF | 193.1 fF (fast_hot_passives_high) |
 | `trim_high` | 200 fF at least | 238.9 fF | 258.5 fF | 219.3 fF | 219.3 fF (fast_hot_low) |
 | `trim_span` | 28 % at least | 28.9 % | 29.3 % | 28.5 % | 28.4 % (slow_cold_passives_low) |
@@ -87,4 +87,4 @@ Merging the parallel MIM units was compared with the unmerged extraction of the 
 
 ### Limits of the figures
 
-The benches run with ngspice's default current tolerance (abstol 1 pA). At 20 pA this makes the 20 pA capacitance of `integrator_ox` uncertain by about 1.5 %: on an earlier layout with 1.56 um units, the code 15 figure at slow_cold was 1.43 % apart from the 20 nA one at the default tolerance and 0.145 % apart at abstol 1e-14, and the tight-tolerance run took about half an hour for each code. The `trim` row therefore passes on figures that carry this uncertainty, and the tight-tolerance run of the committed layout is listed in `signoff/pending`.
+The `trim` bench runs with a current tolerance of 0.1 pA (abstol 1e-13). At ngspice's default of 1 pA the 20 pA capacitance of `integrator_ox` moved by up to 0.5 % (typical 0.79 % against 0.68 %, fast_hot 0.52 % against 0.81 %), and on an earlier layout with 1.56 um units a code 15 figure at slow_cold moved from 1.43 % to 0.145 % between 1 pA and 0.01 pA. A run at 0.01 pA takes about half an hour for each code and has not been run on the committed layout. The `reset` and `integrate` benches still run at the default tolerance; the `reset` leakage figures below 1 pA carry that uncertainty, and both items stand in `signoff/pending`.

@@ -17,14 +17,14 @@ Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Deb
 | `reset` | typical | 19.8 | 19.9 |
 | `reset` | slow_cold | 18.9 | 19.0 |
 | `reset` | fast_hot | 15.3 | 15.4 |
-| `trim` | typical | 10.0 | 10.0 |
-| `trim` | slow_cold | 6.4 | 6.5 |
-| `trim` | fast_hot | 7.0 | 7.6 |
+| `trim` | typical | 78.1 | 78.1 |
+| `trim` | slow_cold | 73.9 | 73.9 |
+| `trim` | fast_hot | 98.2 | 98.2 |
 | `integrate` | typical | 4.3 | 4.3 |
 | `integrate` | slow_cold | 3.1 | 3.1 |
 | `integrate` | fast_hot | 4.1 | 4.7 |
 
-The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 60 s for one 20 pA conversion of the whole front end. The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners) took 122 s of wall time.
+The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 60 s for one 20 pA conversion of the whole front end. The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners) took 122 s of wall time.
 
 A whole sign-off runs six bench runs and one planted fault.
 
