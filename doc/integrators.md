@@ -67,7 +67,7 @@ The figures below are from `signoff run signoff/frontend.toml` on the design of 
 |---|---|---|---|---|---|
 | `reset_charge` | 0.11 fC | 0.031 fC | 0.033 fC | 0.054 fC | 0.090 fC (slow_fast_hot) |
 | `reset_leak` | 0.15 pA | 0.015 pA | 0.004 pA | 0.58 pA, missed | 0.58 pA (fast_hot_low), missed |
-| `trim` | 1 % | 0.68 % | 0.21 % | 0.81 % | CROSSTRIM |
+| `trim` | 1 % | 0.68 % | 0.21 % | 0.81 % | 0.53 % (slow_fast_hot) |
 | `trim_low` | 200 fF at most | 179.2 fF | 193.2 fF | 165.3 fF | 193.1 fF (fast_hot_passives_high) |
 | `trim_high` | 200 fF at least | 238.9 fF | 258.5 fF | 219.3 fF | 219.3 fF (fast_hot_low) |
 | `trim_span` | 28 % at least | 28.9 % | 29.3 % | 28.5 % | 28.4 % (slow_cold_passives_low) |

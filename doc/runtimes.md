@@ -24,7 +24,7 @@ Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Deb
 | `integrate` | slow_cold | 3.1 | 3.1 |
 | `integrate` | fast_hot | 4.1 | 4.7 |
 
-The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 60 s for one 20 pA conversion of the whole front end. The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners) took 122 s of wall time.
+The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 60 s for one 20 pA conversion of the whole front end. The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners, one after another) took 580 s of wall time.
 
 A whole sign-off runs six bench runs and one planted fault.
 
