@@ -10,7 +10,7 @@ Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Deb
 | `check_ring` tests | `tests/check_ring/run` | 9.3 | 8.9 |
 | `merge_mim` tests | `tests/merge_mim/run` | 0.1 | 0.1 |
 | `check_ring` on both cells | `make rings` | 0.9 | 0.9 |
-| Whole sign-off | `signoff run signoff/frontend.toml` | 25.0 | 72.8 |
+| Whole sign-off | `signoff run signoff/frontend.toml` | 113.0 | 325.3 |
 
 | Bench | Corner | Wall (s) | Core-seconds |
 |---|---|---|---|
@@ -30,5 +30,5 @@ A whole sign-off runs six bench runs and one planted fault.
 
 | CI run of a clean clone (`.ci/run`, empty `HOME`) | Wall (s) | Core-seconds |
 |---|---|---|
-| 8 cores | 33.7 | 85.6 |
-| 2 cores (`taskset -c 0,1`) | 47.9 | 79.0 |
+| 8 cores | 132.4 | 372.9 |
+| 2 cores (`taskset -c 0,1`) | 217.7 | 333.6 |
