@@ -1,6 +1,6 @@
 # Runtimes
 
-Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Debian 13), from an empty `build/`, on the design of commit 856b6fc. The CI rows are from the commit that added this table. Core-seconds are user plus system time. Each ngspice run uses one thread (`OMP_NUM_THREADS=1`).
+Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Debian 13), from an empty `build/`, on the design of commit 856b6fc, with the `trim` bench at abstol 1e-13. Core-seconds are user plus system time. Each ngspice run uses one thread (`OMP_NUM_THREADS=1`).
 
 | Step | Command | Wall (s) | Core-seconds |
 |---|---|---|---|
