@@ -1,11 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: merge_mim.tcl IN.spice OUT.spice
-#
-# Parallel cap_cmim units become one instance with m=N. ngspice integrates a
-# floating node badly when it carries dozens of separate units, each behind the
-# model's own 55 mOhm series resistor: a 240 fF node drifts by several pA, which
-# swamps the leakage and the 20 pA signal. One instance with m=N drifts by fA.
-
 proc fail {message} {
     puts stderr "merge_mim: $message"
     exit 1
@@ -73,6 +66,9 @@ foreach line $lines {
         continue
     }
 
+    # Parallel units become one instance with m=N. A floating node that carries
+    # dozens of separate units, each behind the model's 55 mOhm series resistor,
+    # drifts in ngspice by several pA.
     if {$inside ne "" && [string match -nocase x* $line] && [lindex $words 3] eq "cap_cmim"} {
         if {[llength $words] < 4} {
             fail "$where: short cap_cmim line"
