@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+
 proc fail {message} {
     puts stderr "merge_mim: $message"
     exit 1
