@@ -27,9 +27,9 @@ The reset phases need edges of about 10 ns, because the dummies are sized for th
 | Trim switches | sg13_hv_pmos 1/1 um from each group's bottom plate to `vpre` | sg13_hv_nmos 1/2 um to `vpre` |
 | MIM array | 1.6 x 1.6 um cap_cmim units: 36 base units in a 6 x 6 array inside a ring of 26 dummies, trim groups of 1, 2, 4 and 8 units in their own columns beside it | the same |
 
-A selected trim group has its bottom plates held at `vpre` and adds its full value to `vc`. A deselected group's bottom plate floats and follows `vc`. Its switch stays off over the whole swing, because in `integrator_ox` the pmos gate sits at `vdd` with both junctions reverse biased, and in `integrator_red` the nmos gate sits 0.2 V below its source. A floating plate still leaves `Cu Cp / (Cu + Cp)` on the node, where `Cp` is the plate's capacitance to everything but `vc`. Each trim group's bottom plates are therefore one metal5 sheet of their own, clear of the `vss` sheet of the base and dummy units, with a short metal3 tap straight down to the switch. That brought the `Cp` of the 8-unit group from 22 fF to 2.5 fF, and a deselected unit now leaves about 2 % of its value on the node instead of 36 %. The trim units have no dummies beside them and are not interleaved with the base units, which matters little because the trim is set at test.
+A selected trim group has its bottom plates held at `vpre` and adds its full value to `vc`. A deselected group's bottom plate floats and follows `vc`. Its switch stays off over the whole swing, because in `integrator_ox` the pmos gate sits at `vdd` with both junctions reverse biased, and in `integrator_red` the nmos gate sits 0.2 V below its source. A floating plate still leaves `Cu Cp / (Cu + Cp)` on the node, where `Cp` is the plate's capacitance to everything but `vc`. Each trim group's bottom plates are therefore one metal5 sheet of their own, clear of the `vss` sheet of the base and dummy units, with a short metal3 tap straight down to the switch. That brought the `Cp` of the 8-unit group from 22 fF to 2.4 fF. From the extraction of `integrator_ox`, a deselected group now leaves 6.5 % of its value on the node (8 units) to 22 % (1 unit, whose tap and switch weigh most), where the 8-unit group left 42 % before. The trim units have no dummies beside them and are not interleaved with the base units, which matters little because the trim is set at test.
 
-The dummies are smaller than half the reset switch. With a 10 ns edge about a third of the channel charge of the reset switch, not half, lands on `vc`, so a half-size dummy overcompensates. The dummy length was chosen by a sweep of the schematic at tt, ss and ff.
+The dummies are smaller than half the reset switch. With a 10 ns edge about a third of the channel charge of the reset switch, not half, lands on `vc`, so a half-size dummy overcompensates. The dummy length was chosen by a sweep of the switch pair on an ideal 200 fF node at tt, ss and ff, and the `reset` rows check it on the extracted cells.
 
 ## Layout
 
