@@ -21,7 +21,7 @@ The plan of the front end carries ten design-review findings (R1 to R10), each w
      - Needs the conversion bench at 20 pA started 20 us after ``pd`` falls, and the power-down bench. Neither is built.
    * - R3
      - integrators done, channel open
-     - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vdd``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. Each group's bottom plates form their own metal5 sheet clear of the ``vss`` metal, so a deselected unit leaves about 2 % of its value on the node. A deselected plate floats and follows the node. In the oxidation channel the pmos keeps its gate at ``vdd`` and its junctions reverse biased anywhere in the 1 V swing below 2.0 V, and in the reduction channel the nmos keeps a gate-source voltage of -0.2 V or less while the plate rises above ``vpre_red``.
+     - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vdd``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. Each group's bottom plates form their own metal5 sheet clear of the ``vss`` metal, so a deselected group leaves 6.5 % (8 units) to 22 % (1 unit) of its value on the node, the same at both swings. A deselected plate floats and follows the node. In the oxidation channel the pmos keeps its gate at ``vdd`` and its junctions reverse biased anywhere in the 1 V swing below 2.0 V, and in the reduction channel the nmos keeps a gate-source voltage of -0.2 V or less while the plate rises above ``vpre_red``.
      - ``trim`` rows on the extracted integrators at typical, slow_cold and fast_hot, and ``make crossings`` at fast_hot_passives_high. The rows hold the 20 nA and 20 pA capacitances within 1 % at codes 0, 7 and 15, the trim span above 28 % and the step below 2 %.
    * - R4
      - integrators done, channel open
