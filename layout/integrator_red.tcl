@@ -25,38 +25,16 @@ if {[catch {
     set inner [list 0 0 [expr {[lindex [extent mrst] 2] + 0.6}] [expr {$vc_y + 0.5}]]
     set port_y [expr {[lindex $inner 1] - 1.5}]
 
-    # capacitor array above, its vc exit over the dummy
-    set exit_x [expr {([lindex [pin mdum D] 0] + [lindex [pin mdum S] 0]) / 2.0}]
-    set caps [cap_array base 36 size 1.6 exit_x $exit_x bottom [expr {[lindex $inner 3] - 0.6}]]
-
-    # trim switches right of the array, each below its own trim group
-    set group_pitch [expr {[dict get $caps geometry pitch] + 1.0}]
-    set switches [trim_switches sg13_hv_nmos 1.0 2.0 4 [expr {[lindex [dict get $caps box] 2] + 1.5}] 0.3 \
-        substrate $port_y $group_pitch]
-    trim_array $caps trims {1 2 4 8} taps [dict get $switches drains]
+    # capacitor array above, trim switches right of it
+    lassign [integrator_capacitors $inner sg13_hv_nmos 1.0 2.0 substrate $port_y] caps switches
 
     guard_ring vss {*}$inner
 
-    # vc
+    route_vc $caps $vc_y
     lassign [dict get $caps vc] exit_x exit_y
-    set drops {}
-    foreach {instance terminal} {mcas S mdum D mdum S mrst D} {
-        lappend drops [terminal_via $instance $terminal]
-    }
-    wire m2 0.3 $exit_x $exit_y $exit_x $vc_y
-    wire m2 0.3 [lindex $drops 0 0] $vc_y [lindex $drops end 0] $vc_y
-    foreach point $drops {
-        lassign $point px py
-        wire m2 0.3 $px $py $px $vc_y
-    }
 
     # inputs leave through the bottom of the ring
-    set ports {}
-    foreach {name instance terminal} {we mcas D vcas mcas G rst mrst G rst_n mdum G} {
-        lassign [terminal_via $instance $terminal] px py
-        wire m2 0.3 $px $py $px $port_y
-        dict set ports $name [list m2 $px $port_y]
-    }
+    set ports [drop_ports $port_y {we mcas D vcas mcas G rst mrst G rst_n mdum G}]
 
     # vpre across the ring to the switch row, and the switch tie to the ring
     lassign [terminal_via mrst S] px py
