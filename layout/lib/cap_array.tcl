@@ -1,6 +1,4 @@
 namespace eval cap_array {
-    variable size 1.5
-
     # MIM.c, MIM.b, M5.e, TM1.a, TM1.b, TV1.a and MIM.d
     variable rules {
         plate_enclosure 0.6
@@ -73,9 +71,12 @@ proc cap_array::shape {count} {
 # net (anchored as vss).  The middle row's strap also leaves through an empty
 # site of the right dummy column, to the trim groups of trim_array.
 proc cap_array {args} {
-    variable ::cap_array::size
-
-    set options [dict merge [list size $size base 41 exit_x 0 bottom 0 net vss] $args]
+    set options [dict merge {exit_x 0 bottom 0 net vss} $args]
+    foreach key {size base} {
+        if {![dict exists $options $key]} {
+            error "cap_array needs $key"
+        }
+    }
     dict with options {}
     set geometry [cap_array::geometry $size]
     dict with geometry {}
