@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red
+CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-merge test-rings rings crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid rings centroids crossings injection clean
 
 all: layout netlist signoff
 
@@ -40,7 +40,7 @@ signoff: layout netlist extract
 
 check: test signoff
 
-test: test-rings test-merge rings
+test: test-rings test-merge test-centroid rings centroids
 
 test-merge:
 	tests/merge_mim/run
@@ -48,9 +48,23 @@ test-merge:
 test-rings:
 	tests/check_ring/run
 
+test-centroid:
+	tests/check_centroid/run
+
 rings: layout
 	layout/check_ring build/mag/integrator_ox.mag vss mcas mrst mdum
 	layout/check_ring build/mag/integrator_red.mag vss mcas mrst mdum
+	layout/check_ring build/mag/mirror_1124.mag vss u0_0 u0_1 u0_2 u0_3 u0_4 u0_5 u0_6 u0_7 u0_8 u0_9
+	layout/check_ring build/mag/mirror_11.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
+	layout/check_ring -n build/mag/mirror_14.mag vdd u0_0 u0_1 u0_2 u0_3 u0_4 u0_5 u0_6
+	layout/check_ring build/mag/pair_10.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
+
+# common centroid of the built arrays
+centroids: layout
+	layout/check_centroid build/mag/mirror_1124.mag d0 d1 d2 d3
+	layout/check_centroid build/mag/mirror_11.mag d0 d1
+	layout/check_centroid build/mag/mirror_14.mag d0 d1
+	layout/check_centroid build/mag/pair_10.mag d1 d2
 
 CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold
 

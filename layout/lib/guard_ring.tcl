@@ -1,13 +1,35 @@
 namespace eval guard_ring {
     variable width 0.46
     variable contact 0.16
+
+    # NW.e1, for an n+ tie inside ThickGateOx
+    variable well_enclosure 0.62
 }
 
-# guard_ring NET x1 y1 x2 y2: p+ substrate ring just outside the box, tied by
+# guard_ring NET x1 y1 x2 y2 ?TYPE?: p+ substrate ring (TYPE p) or n+ well
+# ring in an n-well over the whole box (TYPE n) just outside the box, tied by
 # via stacks to every anchor of NET that crosses its metal1
-proc guard_ring {net x1 y1 x2 y2} {
+proc guard_ring {net x1 y1 x2 y2 {type p}} {
     variable ::guard_ring::width
     variable ::guard_ring::contact
+    variable ::guard_ring::well_enclosure
+
+    switch -- $type {
+        p {
+            set diffusion hvpsd
+            set cut hvpsc
+        }
+        n {
+            set diffusion hvnsd
+            set cut hvnsc
+            set margin [expr {$width + $well_enclosure}]
+            rect nwell [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+        }
+        default {
+            error "guard ring type '$type' is neither p nor n"
+        }
+    }
 
     set sides [list \
         [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] $y1] \
@@ -17,7 +39,7 @@ proc guard_ring {net x1 y1 x2 y2} {
 
     # diffusion and metal1
     foreach side $sides {
-        rect hvpsd {*}$side
+        rect $diffusion {*}$side
         rect m1 {*}$side
     }
 
@@ -26,10 +48,10 @@ proc guard_ring {net x1 y1 x2 y2} {
     foreach side $sides {
         lassign $side left bottom right top
         if {$right - $left < $top - $bottom} {
-            rect hvpsc [expr {$left + $inset}] [expr {$bottom - $inset}] \
+            rect $cut [expr {$left + $inset}] [expr {$bottom - $inset}] \
                 [expr {$right - $inset}] [expr {$top + $inset}]
         } else {
-            rect hvpsc [expr {$left + $inset}] [expr {$bottom + $inset}] \
+            rect $cut [expr {$left + $inset}] [expr {$bottom + $inset}] \
                 [expr {$right - $inset}] [expr {$top - $inset}]
         }
     }

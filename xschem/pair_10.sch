@@ -1,0 +1,37 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+F {}
+E {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Ma
+l=10u
+w=5u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=p1 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -20 0 0 0 {name=p2 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 20 30 0 1 {name=p3 sig_type=std_logic lab=s}
+C {lab_pin.sym} 20 0 0 1 {name=p4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mb
+l=10u
+w=5u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 1 {name=p5 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 180 0 0 0 {name=p6 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 220 30 0 1 {name=p7 sig_type=std_logic lab=s}
+C {lab_pin.sym} 220 0 0 1 {name=p8 sig_type=std_logic lab=vss}
+C {iopin.sym} -400 0 0 0 {name=p100 lab=g1}
+C {iopin.sym} -400 40 0 0 {name=p101 lab=g2}
+C {iopin.sym} -400 80 0 0 {name=p102 lab=d1}
+C {iopin.sym} -400 120 0 0 {name=p103 lab=d2}
+C {iopin.sym} -400 160 0 0 {name=p104 lab=s}
+C {iopin.sym} -400 200 0 0 {name=p105 lab=vss}
