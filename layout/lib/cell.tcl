@@ -1,7 +1,7 @@
 namespace eval cell {
     variable library [file dirname [file normalize [info script]]]
 }
-foreach part {draw guard_ring cap_array trim_switches integrator} {
+foreach part {draw guard_ring cap_array trim_switches integrator shielded_route} {
     source [file join $cell::library $part.tcl]
 }
 
