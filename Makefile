@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red
+CELLS := integrator_ox integrator_red route_100
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-merge test-rings rings crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-merge test-rings test-shield rings shields crossings injection clean
 
 all: layout netlist signoff
 
@@ -40,7 +40,7 @@ signoff: layout netlist extract
 
 check: test signoff
 
-test: test-rings test-merge rings
+test: test-rings test-merge test-shield rings shields
 
 test-merge:
 	tests/merge_mim/run
@@ -51,6 +51,12 @@ test-rings:
 rings: layout
 	layout/check_ring build/mag/integrator_ox.mag vss mcas mrst mdum
 	layout/check_ring build/mag/integrator_red.mag vss mcas mrst mdum
+
+test-shield:
+	tests/check_shield/run
+
+shields: layout
+	layout/check_shield build/mag/route_100.mag in vss
 
 CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold
 
