@@ -78,7 +78,8 @@ proc shielded_route::stations {points pitch} {
 # a plate of the layer above and over a plate of the layer below.  Lines and
 # plates stop opening um short of both ends, so that a via stack can reach the
 # net there, and vias tie them together at most pitch um apart.  Returns the
-# end points and the shield anchor {layer x1 y1 x2 y2} on the upper plate.
+# end points, the shield anchor {layer x1 y1 x2 y2} on the upper plate and
+# outer, half the width of the shield.
 proc shielded_route {args} {
     variable ::shielded_route::rules
     variable ::draw::via_size
