@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10
+CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid rings centroids crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid test-shield rings centroids shields crossings injection clean
 
 all: layout netlist signoff
 
@@ -40,7 +40,7 @@ signoff: layout netlist extract
 
 check: test signoff
 
-test: test-rings test-merge test-centroid rings centroids
+test: test-rings test-merge test-centroid test-shield rings centroids shields
 
 test-merge:
 	tests/merge_mim/run
@@ -65,6 +65,12 @@ centroids: layout
 	layout/check_centroid build/mag/mirror_11.mag d0 d1
 	layout/check_centroid build/mag/mirror_14.mag d0 d1
 	layout/check_centroid build/mag/pair_10.mag d1 d2
+
+test-shield:
+	tests/check_shield/run
+
+shields: layout
+	layout/check_shield build/mag/route_100.mag in vss
 
 CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold
 
