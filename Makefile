@@ -58,6 +58,7 @@ rings: layout
 	layout/check_ring build/mag/mirror_11.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
 	layout/check_ring -n build/mag/mirror_14.mag vdd u0_0 u0_1 u0_2 u0_3 u0_4 u0_5 u0_6
 	layout/check_ring build/mag/pair_10.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
+	layout/check_ring build/mag/route_100.mag vss min
 
 # common centroid of the built arrays
 centroids: layout

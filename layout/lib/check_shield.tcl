@@ -154,16 +154,16 @@ proc check_shield::run {path net ground scratch} {
     if {[cellname list self] ne $cell} {
         error "Magic did not load $cell"
     }
-    foreach name $cells {
-        if {"available" ni [cellname list flags $name]} {
-            error "Magic could not read cell $name"
-        }
-    }
     select top cell
     extract path $scratch
     extract do capacitance
     extract do coupling
     extract all
+    foreach name $cells {
+        if {"available" ni [cellname list flags $name]} {
+            error "Magic could not read cell $name"
+        }
+    }
     ext2spice hierarchy off
     ext2spice cthresh 0
     ext2spice -p $scratch -o [file join $scratch $cell.spice]

@@ -2,7 +2,7 @@
 
 Every matched device group of the front end is drawn as a row, or a stack of rows, of equal single-finger units from the kit's generators (sg13_hv_nmos or sg13_hv_pmos). A unit carries one finger of one device, and a dummy of the same size stands at both ends of every row, so that every unit sees the same diffusion, poly and metal on both sides. The arrangement of the units is common centroid, and the wiring is the same for every unit of a row. The reference thesis's integrated DAC was non-linear on every sample, which it puts down to a mask layout that did not match the current mirrors of its 2-bit units (Integrated amperometric biosensor for a neurotransmitter detection unit, sections 5.1.2 and 6.1.2). These procedures are where that is prevented.
 
-The procedures are in `layout/lib` and are loaded by `layout/lib/cell.tcl`.
+The procedures are in `layout/lib` and are loaded by `layout/lib/cell.tcl`. High-impedance inputs are carried between grounded shields by `shielded_route`, described at the end.
 
 ## Unit arrays
 
@@ -40,6 +40,7 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 | `mirror_11` | `layout/mirror_11.tcl` | 1:1 nmos mirror, two units each in two rows | `check_ring`, `check_centroid` |
 | `mirror_14` | `layout/mirror_14.tcl` | 1:4 pmos mirror of 2/2 um units, source `vdd`, n+ ring in its n-well | `check_ring -n`, `check_centroid` |
 | `pair_10` | `layout/pair_10.tcl` | nmos pair of 10/10 um, two 5/10 um units each, cross-coupled, common source `s`, p+ ring on `vss` | `check_ring`, `check_centroid` |
+| `route_100` | `layout/route_100.tcl` | 100 um shielded route of `in` ending on an nmos gate, with `agg` wiring beside and across it (see Shielded routes) | `check_ring`, `check_shield` |
 
 `signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 238f7d2 passed all six cells (the two integrators and these four) and gave these areas:
 
@@ -71,3 +72,50 @@ The check fails unless every row has a dummy at both ends, the units of every ro
 The centroids of the 1:1:2:4 array are checked against a hand figure in the test. A 2/2 um unit is 2.68 um wide and the units stand 0.6 um apart, so the pitch is 3.28 um. With the row `d3 d2 d3 d0 d1 d3 d2 d3`, `d0` and `d1` sit half a pitch either side of the centre (-1.64 um and +1.64 um) and `d2` and `d3` on it. The check prints exactly these figures.
 
 The planted fault `lone_units_outside` gives the lone units of two odd devices the farthest site pair instead of the nearest. `check_centroid` must then fail on the built `mirror_1124`, and the sign-off's fault check runs it.
+
+## Shielded routes
+
+A high-impedance net such as an electrode input is carried by `shielded_route` in `layout/lib/shielded_route.tcl`. The net runs on its own metal between two grounded lines of the same metal, over a plate of the metal below and under a plate of the metal above. Vias tie the lines to both plates along the whole length, so the net sees only ground on every side. The lines and plates stop short of both ends, where a via stack can reach the net from above or below.
+
+```tcl
+set route [shielded_route net in points {0 0 40 0 40 30 80 30} ground vss]
+foreach end [dict get $route ends] {
+    stack {*}$end 1 3
+}
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `net` | required | net name, anchored at both ends |
+| `points` | required | Manhattan path `x1 y1 x2 y2 ...` in um |
+| `layer` | `m3` | metal of the net (`m2`, `m3` or `m4`); the plates are on the metals below and above |
+| `width` | 0.4 | width of the net |
+| `gap` | 0.3 | space between the net and each shield line |
+| `shield` | 0.4 | width of each shield line |
+| `pitch` | 2.0 | largest distance between the ties of a shield line |
+| `opening` | 1.0 | length at each end left without shields |
+| `ground` | `vss` | net name of the shield anchor |
+
+The procedure returns `ends` (the two end points), `anchor` (a square of the upper plate at the start, as `layer x1 y1 x2 y2`, also added as an anchor of the ground net) and `outer` (half the width of the whole shield). The gap must meet Mn.e (0.24 um) once a line is wider than 0.39 um, and the opening must leave Mn.e between the plates and a 0.4 um stack pad at the end.
+
+### Test cell
+
+`route_100` is a 100 um route of `in` on metal3 with `vss` shields. An aggressor net `agg` runs on metal3 0.5 um outside the shield along the whole length, and crosses the route five times on metal1 and four times on metal5. The route starts at a via stack down to metal1 and ends on the gate of a 2/2 um sg13_hv_nmos (`min`, drain `out`, source `vss`) inside a p+ guard ring, which the upper shield plate ties to `vss`. The device gives LVS something to match, because the sign-off's LVS refuses a cell whose schematic holds no device.
+
+`make shields` on commit 0ecac62's successor with the input device gave these figures:
+
+| Figure | Value |
+|---|---|
+| `in` to `vss` and the substrate | 39.70 fF |
+| `in` to `agg` | 0.084 fF (0.21 % of ground) |
+| `in` to `out` | 0.117 fF (0.30 % of ground) |
+
+The same route drawn as a plain wire beside the same aggressors couples 92 % of its 4.1 fF ground capacitance to `agg`.
+
+The ground capacitance agrees with a figure from the extraction rules of the kit's Magic technology file. Over the 98 um between the openings, each plate adds 67.225 aF/um² over the 0.4 um width (54 aF/um for both), and each shield line adds 37.679 aF/um / (0.3 um − 0.045 um) (296 aF/um for both). That gives 34.2 fF, and 34.4 fF with the open ends. The fringe of the net onto the plates across the gap adds at most 19.4 fF (4 × 49.5 aF/um), and Magic finds 38.1 fF on the test's bare route (`tests/check_shield/run`, case `hand_figure`).
+
+### Check
+
+`layout/check_shield CELL.mag NET GROUND` extracts the layout with Magic (`extract all`, then `ext2spice` with `cthresh 0` and hierarchy off) and sums the capacitance of `NET` to `GROUND` and the substrate node, and to every other net. The check fails when any other net reaches 1 % of the ground capacitance or more. A floating shield therefore fails, because its unlabelled node counts as another net. The check also fails when it cannot run: no Magic, no file, a damaged or truncated `.mag` file of any cell of the hierarchy, a layout of another technology, a net or ground label missing from the top cell, a capacitor line that cannot be read, no capacitor lines, or a time-out (`CHECK_SHIELD_TIMEOUT`, 300 s by default).
+
+`make shields` runs the check on `route_100` (net `in`, ground `vss`) as part of `make check`. The tests in `tests/check_shield/run` build their layouts with `tests/cases/shield_cases.tcl`. Two of them place a line of `agg` beside the open end of a route so that it reaches 0.992 % and 1.008 % of the ground capacitance, and four hand-made netlists in `tests/cases` test the limit at exactly 1 % and at 0.999 %, an unreadable capacitor line and a netlist without capacitors.
