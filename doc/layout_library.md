@@ -42,7 +42,7 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 | `pair_10` | `layout/pair_10.tcl` | nmos pair of 10/10 um, two 5/10 um units each, cross-coupled, common source `s`, p+ ring on `vss` | `check_ring`, `check_centroid` |
 | `route_100` | `layout/route_100.tcl` | 100 um shielded route of `in` ending on an nmos gate, with `agg` wiring beside and across it (see Shielded routes) | `check_ring`, `check_shield` |
 
-`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 238f7d2 passed all six cells (the two integrators and these four) and gave these areas:
+`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 8270e99 passed all seven cells (the two integrators and these five) and gave these areas:
 
 | Cell | Area |
 |---|---|
@@ -50,6 +50,7 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 | `mirror_11` | 307 um2 |
 | `mirror_14` | 418 um2 |
 | `pair_10` | 1,253 um2 |
+| `route_100` | 832 um2 |
 
 ## Centroid check
 
@@ -102,7 +103,7 @@ The procedure returns `ends` (the two end points), `anchor` (a square of the upp
 
 `route_100` is a 100 um route of `in` on metal3 with `vss` shields. An aggressor net `agg` runs on metal3 0.5 um outside the shield along the whole length, and crosses the route five times on metal1 and four times on metal5. The route starts at a via stack down to metal1 and ends on the gate of a 2/2 um sg13_hv_nmos (`min`, drain `out`, source `vss`) inside a p+ guard ring, which the upper shield plate ties to `vss`. The device gives LVS something to match, because the sign-off's LVS refuses a cell whose schematic holds no device.
 
-`make shields` on commit 0ecac62's successor with the input device gave these figures:
+`make shields` on commit 8270e99 gave these figures:
 
 | Figure | Value |
 |---|---|
