@@ -149,7 +149,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
     set plain {guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1}
     set instances {}
     set dummies {}
-    set risers {}
+    set row_tracks {}
     set bottom $y
     set rows_y {}
     for {set row 0} {$row < [llength $pattern]} {incr row} {
@@ -213,7 +213,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
                 via via2 $px [dict get $tracks_y $net]
             }
         }
-        lappend risers $tracks_y
+        lappend row_tracks $tracks_y
         set bottom [expr {$highest + $track_width / 2.0 + $clearance}]
     }
     set top [expr {$bottom - $clearance + $bus_pitch}]
@@ -239,7 +239,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
 
     # tracks and their buses
     set ends [dict create]
-    foreach tracks_y $risers {
+    foreach tracks_y $row_tracks {
         dict for {net track_y} $tracks_y {
             rect m3 $track_left [expr {$track_y - $track_width / 2.0}] \
                 $track_right [expr {$track_y + $track_width / 2.0}]
