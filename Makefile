@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-merge test-rings rings crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-merge test-rings rings crossings injection oneway clean
 
 all: layout netlist signoff
 
@@ -74,3 +74,11 @@ injection:
 	cp benches/injection.sp build/injection/
 	cd build/injection && ngspice -b injection.sp > injection.log 2>&1 || { tail injection.log; exit 1; }
 	grep -E '^(vth|red|ox)_.* = ' build/injection/injection.log
+
+# electrodes on the wrong side with the cascodes cut off, typical corner only
+oneway: extract
+	mkdir -p build/oneway
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/oneway/
+	cp benches/oneway.sp build/oneway/
+	cd build/oneway && ngspice -b oneway.sp > oneway.log 2>&1 || { tail oneway.log; exit 1; }
+	grep -E '^(ox|red)_(rate_mv_s|return_s) = ' build/oneway/oneway.log
