@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the front end carries ten design-review findings (R1 to R10), each with a fix and a test. This table tracks each finding through the cells and benches that answer it. A finding is closed only when the test named for it has run on extracted netlists and passed. Figures are quoted in ``doc/integrators.md`` with the run that made them.
+The plan of the front end carries twenty-two design-review findings (R1 to R22), each with a fix and a test. This table tracks each finding through the cells and benches that answer it. A finding is closed only when the test named for it has run on extracted netlists and passed. Figures are quoted in ``doc/integrators.md`` and ``doc/runtimes.md`` with the run that made them, and the R11 figures here with their command.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ The plan of the front end carries ten design-review findings (R1 to R10), each w
      - ``reset_charge`` and ``reset_leak`` rows on the extracted integrators at typical, slow_cold and fast_hot, and the hot crossings in ``make crossings``. Equation 3.9 is compared with the bare switch in ``doc/integrators.md``. ``reset_charge`` is met everywhere. ``reset_leak`` misses at fast_hot and the hot crossings from the reduction cascode's drain edge (0.58 pA against 0.15 pA) and stands in ``signoff/pending``.
    * - R6
      - open
-     - Ramps continue the quadratic to the capacitor start level at 780.6 us.
+     - Ramps do not stop at 750 us. They run on past the capacitor start level as R15 sets out.
      - Needs the ramp generator and its test. Not built.
    * - R7
      - integrators done, channel open
@@ -49,5 +49,53 @@ The plan of the front end carries ten design-review findings (R1 to R10), each w
      - ``integrate`` bench (780 us at 20 pA on both integrators) timed in ``doc/runtimes.md``, with the whole CI run.
    * - R10
      - open
-     - The noise row measures the front end's own noise with the Faradaic source at the pin.
+     - Superseded by R12. The noise bench keeps the double layer and leaves out only the series resistor's own noise, which the datasheet states beside the row.
      - Needs the noise bench. Not built.
+   * - R11
+     - open
+     - A settling path in each channel drives the electrode the other way from its cascode (a sink to ``vss`` in the oxidation channel, a source from ``vdd`` in the reduction channel). It is fed from a second output branch of the same OTA, so one loop sets both directions and nothing is handed over. It conducts only once the cascode is below about 1 pA and must drive at least 1 uA.
+     - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The fix needs the OTA with its settling branch (``ota_ox``, ``ota_red``, ``loop_ox``, ``loop_red``) and the ``settle`` bench (10 mV in 10 ms, own row), and the path's off-state leakage joins the leakage budget. The case was also raised by the review issue.
+   * - R12
+     - open
+     - The loop gain is no larger than the electrode row needs, the cascode gate is filtered above the loop crossover, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.
+     - Needs the OTA and the ``noise`` bench at 20 pA, 2 nA and 200 nA, one transient-noise conversion at 20 pA against the .noise figure, and the ``stability`` bench. None is built. The case was also raised by the review issue.
+   * - R13
+     - open
+     - ``supply_ua`` is averaged from the falling edge of ``frame`` to the later decision, and the wake-up average from the falling edge of ``pd`` is printed beside it.
+     - Needs the conversion bench on the front end for the ``active`` row at 600 nA, and a hand estimate of the clocked current. Not built. The case was also raised by the review issue.
+   * - R14
+     - open
+     - Reset is held from ``pd`` high until the first falling edge of ``frame`` after ``pd`` falls. That edge clears the decision latch, and ``pd`` never does.
+     - Needs the ``control`` cell, the bias and the comparators, and the ``wakeup`` bench with ``frame`` low as ``pd`` falls. None is built. The case was also raised by the review issue.
+   * - R15
+     - open
+     - The ramps follow the quadratic to 1.95 V (0.25 V) at 760.8 us and run at 10 mV/us to 2.02 V (0.18 V) at 767.8 us, with clock edges to 775 us. A decision after the ramp has passed the start level reads as a current below the range.
+     - Needs the ramp and clock generators with their tests, the comparator, the ``control`` cell and the ``idle`` bench (both ``done`` high, ``frame_us`` within 800 us, own row). None is built. The case was also raised by the review issue.
+   * - R16
+     - integrators built, leakage split open
+     - The leakage term counts only current that the electrode does not supply. The reduction cascode's drain junction lies between ``vc`` and its n-well on the electrode, so its current is measured like the Faradaic current. The n-well-to-substrate share is computed from the kit's diode model and the drawn well, because the extraction has no such diode.
+     - The ``reset`` bench holds ``we`` with a source and counts every current onto ``vc``. Its ``reset_leak`` row reads 0.58 pA at fast_hot against 0.15 pA, from ``integrator_red`` (``doc/integrators.md``, ``signoff/pending``). The bench does not yet print the part that the electrode supplies, and the hand figure for the n-well diode at fast_hot is not made.
+   * - R17
+     - open
+     - Calibration and measurement are two transients of one run, each from its own operating point (``alterparam`` and ``reset``, which keep the sample's mismatch). A step of the input current belongs to the ``settle`` bench.
+     - Needs the conversion bench on the front end. Not built.
+   * - R18
+     - open
+     - At most 80 fF is switched at the clock in both channels together (29 uA at 3.6 V and 100 MHz), beside 20 uA of bias.
+     - Needs the comparator, the clock gating of the ``control`` cell and the conversion bench for the ``active`` row at 600 nA and 20 nA, with a hand C V f figure. None is built.
+   * - R19
+     - open
+     - The period rule P S below 1 % holds from 1 us to 760.8 us. Before 1 us the 10 ns floor costs up to 3 % at 600 nA, which the budget carries, and from 760.8 us to 775 us the period is a fixed 100 ns. The trim line carries the calibration's quantisation of up to 0.8 %.
+     - Needs the clock period generator with its tests on these intervals, and the conversion bench at 600 nA and 200 nA. Neither is built.
+   * - R20
+     - open
+     - The ``weak_ota`` patch mis-sizes the OTA tail far enough that the hand analysis shows the gain falling below what the electrode row needs. If no size does, the fault stays in ``signoff/pending`` with that analysis, and the design is not weakened.
+     - Needs the OTA, the ``hold`` bench and the conversion bench. None is built, and the fault is not planted.
+   * - R21
+     - integrators timed, front end open
+     - A whole sign-off stays under about 80 core-minutes of simulation, which sets about 30 s for each full-frame 20 pA conversion. A bench that would push CI past 45 minutes on 2 cores is cut down before it is added.
+     - ``doc/runtimes.md`` gives 325 core-seconds for a whole ``signoff run`` of the integrators, and 218 s of wall time for a clean-clone CI run pinned to 2 cores, on commit 856b6fc. The 30 s figure needs the conversion bench on the front end.
+   * - R22
+     - open
+     - The loop has two poles, the OTA output pole on the cascode gate and the electrode pole. About 20 pF on the gate sets the output pole, and a lead zero sits no more than about five times above it, made without a 70 MOhm rppd resistor. The OTA's balanced output is centred in the gate range.
+     - Needs the OTA, the loop cells and the ``stability`` bench (45 degrees or more over the Randles grid at every binding corner), the hand figure in ``doc/sizing.md``, and the ``hold`` bench at the six currents. None is built.
