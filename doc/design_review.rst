@@ -54,23 +54,23 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
    * - R11
      - open
      - A settling path in each channel drives the electrode the other way from its cascode (a sink to ``vss`` in the oxidation channel, a source from ``vdd`` in the reduction channel). It is fed from a second output branch of the same OTA, so one loop sets both directions and nothing is handed over. It conducts only once the cascode is below about 1 pA and must drive at least 1 uA.
-     - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The fix needs the OTA with its settling branch (``ota_ox``, ``ota_red``, ``loop_ox``, ``loop_red``) and the ``settle`` bench (10 mV in 10 ms, own row), and the path's off-state leakage joins the leakage budget. The case was also raised by the review issue.
+     - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The fix needs the OTA with its settling branch (``ota_ox``, ``ota_red``, ``loop_ox``, ``loop_red``) and the ``settle`` bench (10 mV in 10 ms, own row), and the path's off-state leakage joins the leakage budget. The case is also one of the second review of the plan.
    * - R12
      - open
      - The loop gain is no larger than the electrode row needs, the cascode gate is filtered above the loop crossover, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.
-     - Needs the OTA and the ``noise`` bench at 20 pA, 2 nA and 200 nA, one transient-noise conversion at 20 pA against the .noise figure, and the ``stability`` bench. None is built. The case was also raised by the review issue.
+     - Needs the OTA and the ``noise`` bench at 20 pA, 2 nA and 200 nA, one transient-noise conversion at 20 pA against the .noise figure, and the ``stability`` bench. None is built. The case is also one of the second review of the plan.
    * - R13
      - open
      - ``supply_ua`` is averaged from the falling edge of ``frame`` to the later decision, and the wake-up average from the falling edge of ``pd`` is printed beside it.
-     - Needs the conversion bench on the front end for the ``active`` row at 600 nA, and a hand estimate of the clocked current. Not built. The case was also raised by the review issue.
+     - Needs the conversion bench on the front end for the ``active`` row at 600 nA, and a hand estimate of the clocked current. Not built. The case is also one of the second review of the plan.
    * - R14
      - open
      - Reset is held from ``pd`` high until the first falling edge of ``frame`` after ``pd`` falls. That edge clears the decision latch, and ``pd`` never does.
-     - Needs the ``control`` cell, the bias and the comparators, and the ``wakeup`` bench with ``frame`` low as ``pd`` falls. None is built. The case was also raised by the review issue.
+     - Needs the ``control`` cell, the bias and the comparators, and the ``wakeup`` bench with ``frame`` low as ``pd`` falls. None is built. The case is also one of the second review of the plan.
    * - R15
      - open
      - The ramps follow the quadratic to 1.95 V (0.25 V) at 760.8 us and run at 10 mV/us to 2.02 V (0.18 V) at 767.8 us, with clock edges to 775 us. A decision after the ramp has passed the start level reads as a current below the range.
-     - Needs the ramp and clock generators with their tests, the comparator, the ``control`` cell and the ``idle`` bench (both ``done`` high, ``frame_us`` within 800 us, own row). None is built. The case was also raised by the review issue.
+     - Needs the ramp and clock generators with their tests, the comparator, the ``control`` cell and the ``idle`` bench (both ``done`` high, ``frame_us`` within 800 us, own row). None is built. The case is also one of the second review of the plan.
    * - R16
      - integrators built, leakage split open
      - The leakage term counts only current that the electrode does not supply. The reduction cascode's drain junction lies between ``vc`` and its n-well on the electrode, so its current is measured like the Faradaic current. The n-well-to-substrate share is computed from the kit's diode model and the drawn well, because the extraction has no such diode.
