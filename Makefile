@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid test-shield rings centroids shields crossings injection clean
+.PHONY: all layout netlist extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget rings centroids shields crossings injection clean
 
 all: layout netlist signoff
 
@@ -39,8 +39,20 @@ signoff: layout netlist extract
 	signoff run $(CONFIG)
 
 check: test signoff
+	$(MAKE) budget
 
-test: test-rings test-merge test-centroid test-shield rings centroids shields
+# corners whose budget miss stands in signoff/pending as parcel:budget:CORNER
+LISTED := $(shell sed -n 's/^parcel:budget:\([a-z0-9_]*\)[[:space:]].*/\1/p' signoff/pending | paste -sd, -)
+VALUES := build/signoff/frontend/spec/values.csv
+
+budget: $(VALUES)
+	tclsh analysis/budget.tcl --listed "$(LISTED)" $(VALUES)
+
+$(VALUES):
+	@echo "no sign-off figures in $(VALUES); run make signoff first"
+	@exit 1
+
+test: test-rings test-merge test-centroid test-shield test-budget rings centroids shields
 
 test-merge:
 	tests/merge_mim/run
@@ -69,6 +81,9 @@ centroids: layout
 
 test-shield:
 	tests/check_shield/run
+
+test-budget:
+	tests/budget/run
 
 shields: layout
 	layout/check_shield build/mag/route_100.mag in vss
