@@ -215,13 +215,15 @@ proc profiles::report {csv_path} {
     puts [format "DAC %d bits over 0 V to %.3g V, half a step %.3f mV" \
         $dac_bits $dac_range [expr {1e3 * 0.5 * $dac_range / (2 ** $dac_bits)}]]
     puts ""
-    puts [format "%-12s %8s %10s %10s %10s %10s" profile thesis "eq 3.13" at "with S(t)" at]
+    puts "maximum relative error from 20 pA to 800 nA; the thesis's figures are for comparison only"
+    puts [format "%-12s %8s %10s %10s %12s %10s %10s" profile thesis "eq 3.13" at "no kickback" "with S(t)" at]
     foreach name $names {
         set rows [dict get $curves $name]
         set flat [worst $rows 2]
         set full [worst $rows 3]
-        puts [format "%-12s %7.2f%% %9.2f%% %10s %9.2f%% %10s" $name [dict get $thesis $name] \
-            [expr {100 * [lindex $flat 2]}] [current_label [lindex $flat 0]] \
+        set bare [expr {[lindex $flat 2] - [dict get [lindex $flat 1] kickback]}]
+        puts [format "%-12s %7.2f%% %9.2f%% %10s %11.2f%% %9.2f%% %10s" $name [dict get $thesis $name] \
+            [expr {100 * [lindex $flat 2]}] [current_label [lindex $flat 0]] [expr {100 * $bare}] \
             [expr {100 * [lindex $full 3]}] [current_label [lindex $full 0]]]
     }
 
