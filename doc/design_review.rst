@@ -38,7 +38,7 @@ The plan of the front end carries ten design-review findings (R1 to R10), each w
    * - R7
      - integrators done, channel open
      - Linear budget of 7 %, cascode 10 um long, comparator offset cancelled.
-     - Both cascodes are 2/10 um. The per-corner budget sum needs the comparator and the conversion bench.
+     - Both cascodes are 2/10 um. ``make budget`` sums the terms per corner from the sign-off's figures (``doc/budget.md``) and keeps the plan's allowance where no bench exists yet. fast_hot is over budget at 9.52 % from the ``reset_leak`` miss. The ``error`` rows need the comparator and the conversion bench.
    * - R8
      - open
      - Every run goes to a fixed stop, and times are measured as the time for which ``done`` is not high.
