@@ -24,7 +24,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, and on the PATH Magic 8.
 | Command | Does |
 |---|---|
 | `make` | builds every layout (`build/gds`, `build/mag`) and netlist (`build/netlist`) from source and runs `signoff run signoff/frontend.toml` |
-| `make check` | the same, after the project's own tests (the `check_ring`, `check_centroid`, `check_shield` and `merge_mim` tests, `check_ring` on every built cell with a guard ring, `check_centroid` on every built array and `check_shield` on `route_100`) and the error budget per corner from the sign-off's figures (`make budget`, see `doc/budget.md`) |
+| `make check` | the same, after the project's own tests (the `check_ring`, `check_centroid`, `check_shield`, `merge_mim` and budget tests, `check_ring` on every built cell with a guard ring, `check_centroid` on every built array and `check_shield` on `route_100`) and the error budget per corner from the sign-off's figures (`make budget`, see `doc/budget.md`) |
 
 The sign-off simulates the kit extraction of each cell with its parallel MIM units merged (`make extract`, see `doc/integrators.md`). The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells, views and faults not met or not built yet, each with its reason. CI (`.ci/run`) runs `make check` and prints that list.
 
