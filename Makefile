@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid test-shield rings centroids shields crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid test-shield rings centroids shields crossings injection sizing test-sizing clean
 
 all: layout netlist signoff
 
@@ -95,3 +95,13 @@ injection:
 	cp benches/injection.sp build/injection/
 	cd build/injection && ngspice -b injection.sp > injection.log 2>&1 || { tail injection.log; exit 1; }
 	grep -E '^(vth|red|ox)_.* = ' build/injection/injection.log
+
+# hand sizing on the kit models, all three corners and 40 mismatch samples, outside CI
+sizing:
+	mkdir -p build/sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	tclsh analysis/sizing/sizing.tcl build/sizing > build/sizing/tables.md || { tail build/sizing/tables.md; exit 1; }
+	cat build/sizing/tables.md
+
+test-sizing:
+	tests/sizing/run
