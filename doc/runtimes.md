@@ -32,3 +32,8 @@ A whole sign-off runs six bench runs and one planted fault.
 |---|---|---|
 | 8 cores | 132.4 | 372.9 |
 | 2 cores (`taskset -c 0,1`) | 217.7 | 333.6 |
+
+| Hand sizing (`make sizing`, commit 0fb0485, outside CI) | Wall (s) | Core-seconds |
+|---|---|---|
+| 54 ngspice runs and the Tcl loop and noise analysis | 83.9 | 87.5 |
+| of which the ngspice runs | 9.8 | |
