@@ -248,7 +248,7 @@ The oxidation sink with its source on `vss` leaks 0.24 pA at fast_hot by subthre
 
 A 60 um2 pair (10/6 um) has a worst offset of 2.4 mV (nmos) and 2.1 mV (pmos) over the 40 samples, a sigma of 1.0 mV and 0.76 mV. The plan's 60 um2 for 1 mV is therefore a one-sigma figure. The 1.1 mV budget after cancellation would need about 290 um2 (nmos) or 210 um2 (pmos) per device by size alone, so the comparator keeps its offset cancellation and the 10/6 um pair, behind a preamplifier.
 
-The switched capacitance is estimated for one clocked latch of the thesis's figure 3.11 type per channel, with 1 um latch devices at minimum length, 0.5 um reset switches, a 2 um clock switch, the kickback dummies on the inner nodes and a local clock inverter. Capacitances are the kit's at fast_hot from `clocked.sp`: 2.6 fF/um of gate (nmos, 0.45 um), 2.1 fF/um (pmos, 0.4 um), and 0.58 and 0.42 fF/um of drain.
+The switched capacitance is estimated for one clocked latch per channel of the kind in figure 3.11 of the reference thesis (Integrated amperometric biosensor for a neurotransmitter detection unit, section 3.2.2), with 1 um latch devices at minimum length, 0.5 um reset switches, a 2 um clock switch, the kickback dummies on the inner nodes and a local clock inverter. Capacitances are the kit's at fast_hot from `clocked.sp`: 2.6 fF/um of gate (nmos, 0.45 um), 2.1 fF/um (pmos, 0.4 um), and 0.58 and 0.42 fF/um of drain.
 
 | Node | Count | Each (fF) | Total (fF) |
 |---|---|---|---|
