@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget rings centroids shields crossings injection oneway clean
+.PHONY: all layout netlist extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing rings centroids shields crossings injection oneway sizing clean
 
 all: layout netlist signoff
 
@@ -52,7 +52,7 @@ $(VALUES):
 	@echo "no sign-off figures in $(VALUES); run make signoff first"
 	@exit 1
 
-test: test-rings test-merge test-centroid test-shield test-budget rings centroids shields
+test: test-rings test-merge test-centroid test-shield test-budget test-sizing rings centroids shields
 
 test-merge:
 	tests/merge_mim/run
@@ -118,3 +118,13 @@ oneway: extract
 	cp benches/oneway.sp build/oneway/
 	cd build/oneway && ngspice -b oneway.sp > oneway.log 2>&1 || { tail oneway.log; exit 1; }
 	grep -E '^(ox|red)_(rate_mv_s|return_s) = ' build/oneway/oneway.log
+
+# hand sizing on the kit models, all three corners and 40 mismatch samples, outside CI
+sizing:
+	mkdir -p build/sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	tclsh analysis/sizing/sizing.tcl build/sizing > build/sizing/tables.md || { tail build/sizing/tables.md; exit 1; }
+	cat build/sizing/tables.md
+
+test-sizing:
+	tests/sizing/run
