@@ -1,0 +1,105 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] ramps.tcl]
+
+# times of the table in ticks of 10 ns, so that edges add up exactly
+set clock_tick 10e-9
+set clock_limit 0.01
+set clock_rule_start 100
+set clock_rule_end 76080
+set clock_late_period 10
+set clock_stop 77500
+set clock_edge 100e-12
+
+proc sensitivity {name t} {
+    return [expr {1.0 / $t + abs([ramp_slope $name $t]) / [ramp_swing $name $t]}]
+}
+
+# S is convex on the quadratic (1/t and the slope over the swing both are),
+# so its worst over an interval is at one end.
+proc period_meets_rule {name start period} {
+    global clock_tick clock_limit clock_rule_end
+    set end [expr {min($start + $period, $clock_rule_end)}]
+    set worst [expr {max([sensitivity $name [expr {$start * $clock_tick}]],
+                         [sensitivity $name [expr {$end * $clock_tick}]])}]
+    return [expr {($end - $start) * $clock_tick * $worst < $clock_limit}]
+}
+
+proc clock_edges {name} {
+    global clock_rule_start clock_rule_end clock_late_period clock_stop
+    ramp_setting $name flat
+    set edges {}
+    for {set edge 1} {$edge <= $clock_rule_start} {incr edge} {
+        lappend edges $edge
+    }
+
+    # The 10 ns floor is kept where no period meets the rule. That happens at
+    # 1 us alone, where S is 1/t and the floor gives exactly 1 %.
+    set edge $clock_rule_start
+    while {$edge < $clock_rule_end} {
+        set period 1
+        while {$edge + $period < $clock_rule_end
+               && [period_meets_rule $name $edge [expr {2 * $period}]]} {
+            set period [expr {2 * $period}]
+        }
+        set edge [expr {min($edge + $period, $clock_rule_end)}]
+        lappend edges $edge
+    }
+
+    while {$edge < $clock_stop} {
+        incr edge $clock_late_period
+        lappend edges $edge
+    }
+    return $edges
+}
+
+proc edge_times {edges} {
+    global clock_tick
+    set times {}
+    foreach edge $edges {
+        lappend times [expr {$edge * $clock_tick}]
+    }
+    return $times
+}
+
+# Each period is a rising edge, on which the comparator decides, and a
+# falling edge half a period later. An edge is one pair of points centred on
+# its time.
+proc write_clock {name path {delay 0.0}} {
+    global clock_tick clock_edge
+    set edges [clock_edges $name]
+    set half [expr {$clock_edge / 2 * 1e6}]
+    set lines [list "* comparator clock for ramp $name, written by analysis/clock.tcl" \
+        "vclk clk 0 pwl(" "+ 0 0"]
+    set previous 0
+    foreach edge $edges {
+        set rise [expr {$edge * $clock_tick * 1e6}]
+        set fall [expr {($edge + ($edge - $previous) / 2.0) * $clock_tick * 1e6}]
+        lappend lines [format "+ %.6fu 0 %.6fu {vdd}" [expr {$rise - $half}] [expr {$rise + $half}]]
+        lappend lines [format "+ %.6fu {vdd} %.6fu 0" [expr {$fall - $half}] [expr {$fall + $half}]]
+        set previous $edge
+    }
+    lappend lines [format "+ ) td=%.6fu" [expr {$delay * 1e6}]]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [llength $edges]
+}
+
+if {[run_as_command]} {
+    run_command clock {
+        if {[llength $argv] < 2 || [llength $argv] > 3} {
+            error "usage: clock.tcl ox|red FILE ?DELAY?"
+        }
+        lassign $argv name path delay
+        ramp_setting $name flat
+        if {$delay eq ""} {
+            set delay 0
+        }
+        set delay [read_number $delay delay]
+        if {$delay < 0} {
+            error "delay must not be negative"
+        }
+        set count [write_clock $name $path $delay]
+        puts "clock $name: $count edges to [expr {$clock_stop * $clock_tick * 1e6}] us"
+    }
+}
