@@ -62,21 +62,21 @@ proc edge_times {edges} {
 }
 
 # Each period is a rising edge, on which the comparator decides, and a
-# falling edge half a period later. An edge is one pair of points centred on
-# its time.
+# falling edge halfway to the next rising edge. An edge is one pair of points
+# centred on its time.
 proc write_clock {name path {delay 0.0}} {
-    global clock_tick clock_edge
+    global clock_tick clock_edge clock_late_period
     set edges [clock_edges $name]
     set half [expr {$clock_edge / 2 * 1e6}]
     set lines [list "* comparator clock for ramp $name, written by analysis/clock.tcl" \
         "vclk clk 0 pwl(" "+ 0 0"]
-    set previous 0
-    foreach edge $edges {
+    set following [lrange $edges 1 end]
+    lappend following [expr {[lindex $edges end] + $clock_late_period}]
+    foreach edge $edges next $following {
         set rise [expr {$edge * $clock_tick * 1e6}]
-        set fall [expr {($edge + ($edge - $previous) / 2.0) * $clock_tick * 1e6}]
+        set fall [expr {($edge + $next) / 2.0 * $clock_tick * 1e6}]
         lappend lines [format "+ %.6fu 0 %.6fu {vdd}" [expr {$rise - $half}] [expr {$rise + $half}]]
         lappend lines [format "+ %.6fu {vdd} %.6fu 0" [expr {$fall - $half}] [expr {$fall + $half}]]
-        set previous $edge
     }
     lappend lines [format "+ ) td=%.6fu" [expr {$delay * 1e6}]]
     set channel [open $path w]
