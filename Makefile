@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid test-shield rings centroids shields crossings injection clean
+.PHONY: all layout netlist extract signoff check test test-merge test-rings test-centroid test-shield test-analysis rings centroids shields crossings injection behavioural clean
 
 all: layout netlist signoff
 
@@ -40,7 +40,7 @@ signoff: layout netlist extract
 
 check: test signoff
 
-test: test-rings test-merge test-centroid test-shield rings centroids shields
+test: test-rings test-merge test-centroid test-shield test-analysis rings centroids shields
 
 test-merge:
 	tests/merge_mim/run
@@ -70,6 +70,9 @@ centroids: layout
 test-shield:
 	tests/check_shield/run
 
+test-analysis:
+	tests/analysis/run
+
 shields: layout
 	layout/check_shield build/mag/route_100.mag in vss
 
@@ -95,3 +98,8 @@ injection:
 	cp benches/injection.sp build/injection/
 	cd build/injection && ngspice -b injection.sp > injection.log 2>&1 || { tail injection.log; exit 1; }
 	grep -E '^(vth|red|ox)_.* = ' build/injection/injection.log
+
+# ideal conversions against the generated clock and ramps, both channels
+behavioural:
+	tclsh analysis/ideal_conversion.tcl build/behavioural/200p 200p
+	tclsh analysis/ideal_conversion.tcl build/behavioural/2n 2n

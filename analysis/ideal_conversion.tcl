@@ -119,8 +119,8 @@ proc compare_channel {name current decisions} {
     }
     set recovered [recovered_current $name $edge]
     set error [expr {($recovered - $current) / $current}]
-    append line [format ", decision %.3f us, recovered %.5g A, error %+.3f %%" \
-        [expr {$edge * 1e6}] $recovered [expr {$error * 100}]]
+    append line [format ", decision %.4f us on the edge at %.3f us, recovered %.5g A, error %+.3f %%" \
+        [expr {$decision * 1e6}] [expr {$edge * 1e6}] $recovered [expr {$error * 100}]]
     if {abs($edge - $predicted) > $snap / 10} {
         return [list 0 "$line, not the predicted edge"]
     }
