@@ -286,6 +286,36 @@ check early_just_past_200n {
     }
     format "205 nA gives P/t = %.4f %%, above 1 %%" [expr {$error * 100}]
 }
+check clock_pwl {
+    set path [file join $work clock_ox.inc]
+    write_clock ox $path
+    set channel [open $path r]
+    set rises {}
+    set previous -1.0
+    set pairs 0
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\+ ([0-9.]+)u (0|\{vdd\}) ([0-9.]+)u (0|\{vdd\})$} $line -> t0 v0 t1 v1]} {
+            if {$t0 <= $previous || $t1 <= $t0 || $v0 eq $v1} {
+                error "times not increasing or no level change at '$line'"
+            }
+            if {$v1 ne "0"} {
+                lappend rises [expr {($t0 + $t1) / 2 * 1e-6}]
+            }
+            set previous $t1
+            incr pairs
+        } elseif {[string match "+*" $line] && $line ni {"+ 0 0" "+ ) td=0.000000u"}} {
+            error "cannot parse '$line'"
+        }
+    }
+    close $channel
+    if {[llength $rises] != [llength $ox_times]} {
+        error "[llength $rises] rising edges against [llength $ox_times] in the table"
+    }
+    foreach rise $rises t $ox_times {
+        near $rise $t 1e-12 "rising edge"
+    }
+    format "%d edges as point pairs, times increasing, rising edges on the table" $pairs
+}
 refused clock_unknown_ramp "unknown ramp 'blue'*" {clock_edges blue}
 
 # reference ramps, read back from the written files
