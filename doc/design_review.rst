@@ -12,9 +12,9 @@ The plan of the front end carries ten design-review findings (R1 to R10), each w
      - Fix in the design
      - Test and where it stands
    * - R1
-     - open
-     - Clock period table from P S below 1 %, rounded down to 10 ns x 2^k.
-     - Needs the period generator and the conversion bench. Neither is built.
+     - generator done, bench open
+     - Clock period table from P S below 1 %, rounded down to 10 ns x 2^k, from 1 us to 760.8 us, with a 10 ns floor before and 100 ns after (R19). ``analysis/clock.tcl`` writes it, 1,660 edges to 775 us.
+     - ``tests/analysis/run`` checks P S below 1 % on every interval after 1 us, fails the table with its periods scaled by 1.05, and compares an ideal ngspice conversion with the predicted decision edge (``doc/analysis.md``). The conversion bench at 20 pA and 50 pA is not built.
    * - R2
      - open
      - No park switch. The OTA and cascode loops run through power-down at one fixed bias. The integrators have no switch between the electrode and the cascode source.
@@ -32,9 +32,9 @@ The plan of the front end carries ten design-review findings (R1 to R10), each w
      - Reduction node reset to 0.2 V (``vpre_red``). Reset switches 0.3/1 um. The dummies (0.2/0.6 um pmos, 0.2/0.5 um nmos) are smaller than half size, because a 10 ns edge leaves about a third of the channel charge on the node rather than half. The sizes were chosen by a sweep of the schematic and checked on the extracted cells.
      - ``reset_charge`` and ``reset_leak`` rows on the extracted integrators at typical, slow_cold and fast_hot, and the hot crossings in ``make crossings``. Equation 3.9 is compared with the bare switch in ``doc/integrators.md``. ``reset_charge`` is met everywhere. ``reset_leak`` misses at fast_hot and the hot crossings from the reduction cascode's drain edge (0.58 pA against 0.15 pA) and stands in ``signoff/pending``.
    * - R6
-     - open
-     - Ramps continue the quadratic to the capacitor start level at 780.6 us.
-     - Needs the ramp generator and its test. Not built.
+     - generator done, bench open
+     - Ramps follow the quadratic to 760.8 us and then run straight to 2.02 V (0.18 V) at 767.8 us, past the capacitor start level (R15). ``analysis/ramps.tcl`` writes them within 10 uV of the formula.
+     - ``tests/analysis/run`` checks the first and last points, the 1.925 V crossing at 750.759 us, the knee and the held end value (``doc/analysis.md``). The conversion bench at 20 pA over 40 samples is not built.
    * - R7
      - integrators done, channel open
      - Linear budget of 7 %, cascode 10 um long, comparator offset cancelled.
