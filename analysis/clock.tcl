@@ -4,10 +4,10 @@ source [file join [file dirname [file normalize [info script]]] ramps.tcl]
 # times of the table in ticks of 10 ns, so that edges add up exactly
 set clock_tick 10e-9
 set clock_limit 0.01
-set clock_rule_start 100
-set clock_rule_end 76080
+set clock_rule_start [expr {round($ramp_start / $clock_tick)}]
+set clock_rule_end [expr {round($ramp_knee / $clock_tick)}]
 set clock_late_period 10
-set clock_stop 77500
+set clock_stop [expr {round(775e-6 / $clock_tick)}]
 set clock_edge 100e-12
 
 proc sensitivity {name t} {

@@ -9,6 +9,7 @@ set ramp_pwl_error 10e-6
 
 # times counted in clock ticks land a rounding error either side of the knee
 set ramp_rounding 1e-15
+
 set ramps {
     ox  {flat 1.0 sign 1 capacitor 2.0 end 2.02}
     red {flat 1.2 sign -1 capacitor 0.2 end 0.18}
