@@ -61,6 +61,23 @@ proc edge_times {edges} {
     return $times
 }
 
+# runs of equal periods as {from to period count}, in ticks
+proc period_runs {edges} {
+    set runs {}
+    set previous 0
+    foreach edge $edges {
+        set period [expr {$edge - $previous}]
+        if {[llength $runs] > 0 && [lindex $runs end 2] == $period} {
+            lset runs end 1 $edge
+            lset runs end 3 [expr {[lindex $runs end 3] + 1}]
+        } else {
+            lappend runs [list $previous $edge $period 1]
+        }
+        set previous $edge
+    }
+    return $runs
+}
+
 # Each period is a rising edge, on which the comparator decides, and a
 # falling edge halfway to the next rising edge. An edge is one pair of points
 # centred on its time.
@@ -101,5 +118,11 @@ if {[run_as_command]} {
         }
         set count [write_clock $name $path $delay]
         puts "clock $name: $count edges to [expr {$clock_stop * $clock_tick * 1e6}] us"
+        puts "from (us)  to (us)  period (ns)  edges"
+        foreach run [period_runs [clock_edges $name]] {
+            lassign $run from to period edges
+            puts [format "%9.2f %8.2f %12d %6d" [expr {$from * $clock_tick * 1e6}] \
+                [expr {$to * $clock_tick * 1e6}] [expr {round($period * $clock_tick * 1e9)}] $edges]
+        }
     }
 }
