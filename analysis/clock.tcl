@@ -25,8 +25,11 @@ proc period_meets_rule {name start period} {
 }
 
 proc clock_edges {name} {
-    global clock_rule_start clock_rule_end clock_late_period clock_stop
+    global clock_rule_start clock_rule_end clock_late_period clock_stop clock_tables
     ramp_setting $name flat
+    if {[info exists clock_tables($name)]} {
+        return $clock_tables($name)
+    }
     set edges {}
     for {set edge 1} {$edge <= $clock_rule_start} {incr edge} {
         lappend edges $edge
@@ -49,6 +52,7 @@ proc clock_edges {name} {
         incr edge $clock_late_period
         lappend edges $edge
     }
+    set clock_tables($name) $edges
     return $edges
 }
 
