@@ -5,7 +5,7 @@ The reference ramps, the comparator clock and the conversion of a decision time 
 | Command | Writes or prints |
 |---|---|
 | `tclsh analysis/ramps.tcl ox\|red FILE ?DELAY?` | the ramp as a PWL source `vref_ox` on node `ref_ox` (or `vref_red` on `ref_red`), and its point count |
-| `tclsh analysis/clock.tcl ox\|red FILE ?DELAY?` | the clock as an edge-only PWL source `vclk` on node `clk`, and its edge count |
+| `tclsh analysis/clock.tcl ox\|red FILE ?DELAY?` | the clock as an edge-only PWL source `vclk` on node `clk`, its edge count and its period table |
 | `tclsh analysis/recover.tcl current ox\|red TIME` | the current of equation 5.1 for a decision at TIME |
 | `tclsh analysis/recover.tcl trim ox\|red TIME CODE ?STEP_PCT?` | the capacitance from a 20 nA calibration decided at TIME with code CODE, and the code that trims it to 200 fF |
 | `tclsh analysis/ideal_conversion.tcl WORK CURRENT ?CAPACITANCE? ?swap?` | an ideal conversion of both channels in ngspice, compared with the same conversion computed in Tcl |
@@ -27,7 +27,7 @@ The quadratic reaches 1.95 V (0.25 V) only at 760.824 us and is 59 uV short of i
 
 The quadratic is written as 155 equal segments from 1 us to 760.8 us. A chord of a parabola is off by h^2 f''/8 at its middle wherever it lies, so one spacing holds everywhere. The PWL stays within 10 uV of the formula, which is 0.013 % of the 75 mV swing at 20 pA. The file has 158 points, and ngspice holds the last value.
 
-The figures below and in the next two sections are from `tests/analysis/run` at commit f35cc36.
+The figures below, the clock figures after the period table and the trim codes are from `tests/analysis/run` at commit 085b5e7.
 
 | Figure | `ox` | `red` |
 |---|---|---|
@@ -50,10 +50,11 @@ S is convex on the quadratic, so its worst over an interval is at one of the two
 
 Both ramps have the same swing and slope magnitude at every time, so the two tables are the same, edge for edge, and one `clk` serves both channels. The written source begins low at 0 and has one pair of points for each edge, 100 ps long and centred on the edge time, with the levels 0 and `{vdd}` (a parameter of the deck). Each falling edge lies halfway between two rising edges.
 
+The table below is printed by `tclsh analysis/clock.tcl ox FILE` at commit 085b5e7. Of the 201 edges of the first row, 100 lie up to 1 us.
+
 | From (us) | To (us) | Period (ns) | Edges |
 |---|---|---|---|
-| 0 | 1.00 | 10 | 100 |
-| 1.00 | 2.01 | 10 | 101 |
+| 0 | 2.01 | 10 | 201 |
 | 2.01 | 4.01 | 20 | 100 |
 | 4.01 | 8.01 | 40 | 100 |
 | 8.01 | 16.09 | 80 | 101 |
@@ -100,7 +101,7 @@ The default step is 28.9 % / 15 = 1.927 %, the `trim_span` at typical in the fig
 
 A code for 200 fF outside 0 to 15 (below -0.5 or above 15.5 before rounding) is clamped to the nearer end. The command then prints `clamped`, the code that 200 fF would need and the capacitance left at the clamped code, and exits with status 0. The measurement therefore still runs, and a part beyond the trim range, such as the planted fault with half the capacitor units, fails the error row with a figure.
 
-The trim cases of `tests/analysis/run` at commit f35cc36 give these codes with the default step.
+The trim cases of `tests/analysis/run` at commit 085b5e7 give these codes with the default step.
 
 | Case | Code |
 |---|---|
@@ -119,7 +120,7 @@ The calibration decides up to one 80 ns period late, so its capacitance reads up
 
 `analysis/ideal_conversion.sp` converts one current on both channels with ideal parts: 200 fF discharged from 2.0 V (charged from 0.2 V) by an ideal current source, a B-source comparator on the capacitor and its ramp, and an XSPICE JK flip-flop clocked by `clk` with J on the comparator and K low, so that the first decision stays. `analysis/ideal_conversion.tcl` writes the clock and both ramps with the generators, runs ngspice with one thread and no maximum step below the clock period (`tran 1u 780u 0 10u`), and takes each channel's decision time. In Tcl it finds the crossing of the capacitor and the ramp by bisection and the first clock edge at or after it. A channel agrees when it decides within 5 ns after exactly that edge and the current recovered at that edge reads low by less than 1 % (P/t on the 10 ns floor before 1 us). A channel that never decides fails.
 
-The table is from `tclsh analysis/ideal_conversion.tcl build/behavioural/CURRENT CURRENT` at commit f35cc36. Both channels gave the same figures.
+The table is from `tclsh analysis/ideal_conversion.tcl build/behavioural/CURRENT CURRENT` at commit 085b5e7. Both channels gave the same figures.
 
 | Current | Crossing (us) | Decision edge (us) | Recovered | Error |
 |---|---|---|---|---|
@@ -133,4 +134,4 @@ The decision times that ngspice reports lie 1.0 to 1.1 ns after their edges, wel
 
 ## Tests
 
-`make test-analysis` runs `tests/analysis/run`, which is part of `make test`. It runs the procedure checks of `tests/analysis/checks.tcl`, the command forms and their refusals, and the ideal conversions at 200 pA and 2 nA with the swapped-ramp and half-capacitance cases, which must fail. It needs tclsh, ngspice and `PDK_ROOT`, and fails without any of them. It took 7.7 s of wall time at commit f35cc36. `make behavioural` runs the ideal conversions at 200 pA and 2 nA alone and prints their figures, in 3.0 s.
+`make test-analysis` runs `tests/analysis/run`, which is part of `make test`. It runs the procedure checks of `tests/analysis/checks.tcl`, the command forms and their refusals, and the ideal conversions at 200 pA and 2 nA with the swapped-ramp and half-capacitance cases, which must fail. It needs tclsh, ngspice and `PDK_ROOT`, and fails without any of them. It took 6.7 s of wall time at commit 085b5e7. `make behavioural` runs the ideal conversions at 200 pA and 2 nA alone and prints their figures, in 2.3 s.

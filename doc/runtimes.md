@@ -33,4 +33,4 @@ A whole sign-off runs six bench runs and one planted fault.
 | 8 cores | 132.4 | 372.9 |
 | 2 cores (`taskset -c 0,1`) | 217.7 | 333.6 |
 
-The analysis tests (`tests/analysis/run`, with four ideal ngspice conversions) took 7.7 s of wall time and 7.7 core-seconds at commit f35cc36, and `make behavioural` took 3.0 s.
+The analysis tests (`tests/analysis/run`, with four ideal ngspice conversions) took 6.7 s of wall time and 6.7 core-seconds at commit 085b5e7, and `make behavioural` took 2.3 s.
