@@ -37,3 +37,5 @@ A whole sign-off runs six bench runs and one planted fault.
 |---|---|---|
 | 54 ngspice runs and the Tcl loop and noise analysis | 83.9 | 87.5 |
 | of which the ngspice runs | 9.8 | |
+
+The analysis tests (`tests/analysis/run`, with four ideal ngspice conversions) took 6.7 s of wall time and 6.7 core-seconds at commit 085b5e7, and `make behavioural` took 2.3 s.
