@@ -58,19 +58,19 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
    * - R12
      - open
      - The loop gain is no larger than the electrode row needs, the cascode gate is filtered above the loop crossover, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.
-     - Needs the OTA and the ``noise`` bench at 20 pA, 2 nA and 200 nA, one transient-noise conversion at 20 pA against the .noise figure, and the ``stability`` bench. None is built. The case is also one of the second review of the plan.
+     - Needs the OTA and the ``noise`` bench at 20 pA, 2 nA and 200 nA, one transient-noise conversion at 20 pA against the .noise figure, and the ``stability`` bench. None is built (``parcel:bench:noise``, ``parcel:review:noise_double_layer``). The hand figure of ``doc/sizing.md`` (``make sizing``, commit 0fb0485) gives 4.8 % (ox) and 3.1 % (red) of 1-sigma noise on one 20 pA conversion for the OTA candidates, against 1 %, from their flicker noise (``parcel:sizing:noise``). The case is also one of the second review of the plan.
    * - R13
      - open
      - ``supply_ua`` is averaged from the falling edge of ``frame`` to the later decision, and the wake-up average from the falling edge of ``pd`` is printed beside it.
-     - Needs the conversion bench on the front end for the ``active`` row at 600 nA, and a hand estimate of the clocked current. Not built. The case is also one of the second review of the plan.
+     - Needs the conversion bench on the front end for the ``active`` row at 600 nA, and a hand estimate of the clocked current. Not built (``parcel:review:supply_window``). The case is also one of the second review of the plan.
    * - R14
      - open
      - Reset is held from ``pd`` high until the first falling edge of ``frame`` after ``pd`` falls. That edge clears the decision latch, and ``pd`` never does.
-     - Needs the ``control`` cell, the bias and the comparators, and the ``wakeup`` bench with ``frame`` low as ``pd`` falls. None is built. The case is also one of the second review of the plan.
+     - Needs the ``control`` cell, the bias and the comparators, and the ``wakeup`` bench with ``frame`` low as ``pd`` falls. None is built (``parcel:review:wake_frame_low``, ``parcel:cell:control``). The case is also one of the second review of the plan.
    * - R15
      - open
      - The ramps follow the quadratic to 1.95 V (0.25 V) at 760.8 us and run at 10 mV/us to 2.02 V (0.18 V) at 767.8 us, with clock edges to 775 us. A decision after the ramp has passed the start level reads as a current below the range.
-     - Needs the ramp and clock generators with their tests, the comparator, the ``control`` cell and the ``idle`` bench (both ``done`` high, ``frame_us`` within 800 us, own row). None is built. The case is also one of the second review of the plan.
+     - The ramp and clock generators run past the start level to 2.02 V (0.18 V) and 775 us, and ``tests/analysis/run`` checks their end points; ``analysis/recover.tcl`` reads a decision past the start level as a current below the range (``doc/analysis.md``). The comparator, the ``control`` cell and the ``idle`` bench (both ``done`` high, ``frame_us`` within 800 us, own row) are not built (``parcel:review:idle_channel``, ``parcel:bench:idle``). The case is also one of the second review of the plan.
    * - R16
      - integrators built, leakage split open
      - The leakage term counts only current that the electrode does not supply. The reduction cascode's drain junction lies between ``vc`` and its n-well on the electrode, so its current is measured like the Faradaic current. The n-well-to-substrate share is computed from the kit's diode model and the drawn well, because the extraction has no such diode.
@@ -82,15 +82,15 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
    * - R18
      - open
      - At most 80 fF is switched at the clock in both channels together (29 uA at 3.6 V and 100 MHz), beside 20 uA of bias.
-     - Needs the comparator, the clock gating of the ``control`` cell and the conversion bench for the ``active`` row at 600 nA and 20 nA, with a hand C V f figure. None is built.
+     - Needs the comparator, the clock gating of the ``control`` cell and the conversion bench for the ``active`` row at 600 nA and 20 nA, with a hand C V f figure. None is built. The hand estimate of ``doc/sizing.md`` (``make sizing``, commit 0fb0485) is 85.8 fF switched at the clock in both channels, against 80 fF (``parcel:sizing:clocked_cap``).
    * - R19
      - open
      - The period rule P S below 1 % holds from 1 us to 760.8 us. Before 1 us the 10 ns floor costs up to 3 % at 600 nA, which the budget carries, and from 760.8 us to 775 us the period is a fixed 100 ns. The trim line carries the calibration's quantisation of up to 0.8 %.
-     - Needs the clock period generator with its tests on these intervals, and the conversion bench at 600 nA and 200 nA. Neither is built.
+     - ``analysis/clock.tcl`` holds P S below 1 % from 1.01 us to 760.8 us (worst 0.9998 %), keeps the 10 ns floor before 1 us and 100 ns from 760.8 us to 775 us, and ``tests/analysis/run`` checks P/t before 1 us at 600 nA (3.000 %) and 200 nA (1.000 %), both exactly on the plan's figures (``doc/analysis.md``). The conversion bench at 600 nA and 200 nA is not built.
    * - R20
      - open
      - The ``weak_ota`` patch mis-sizes the OTA tail far enough that the hand analysis shows the gain falling below what the electrode row needs. If no size does, the fault stays in ``signoff/pending`` with that analysis, and the design is not weakened.
-     - Needs the OTA, the ``hold`` bench and the conversion bench. None is built, and the fault is not planted.
+     - Needs the OTA, the ``hold`` bench and the conversion bench. None is built, and the fault is not planted (``parcel:fault:weak_ota``). By hand on the input-stage candidates (``doc/sizing.md``), a tail 1000 times wider cuts the oxidation OTA's gain to 18 to 20 against the 25 to 30 that the ``electrode`` row needs, while the reduction OTA keeps a gain above 100 up to that size.
    * - R21
      - integrators timed, front end open
      - A whole sign-off stays under about 80 core-minutes of simulation, which sets about 30 s for each full-frame 20 pA conversion. A bench that would push CI past 45 minutes on 2 cores is cut down before it is added.
@@ -98,4 +98,4 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
    * - R22
      - open
      - The loop has two poles, the OTA output pole on the cascode gate and the electrode pole. About 20 pF on the gate sets the output pole, and a lead zero sits no more than about five times above it, made without a 70 MOhm rppd resistor. The OTA's balanced output is centred in the gate range.
-     - Needs the OTA, the loop cells and the ``stability`` bench (45 degrees or more over the Randles grid at every binding corner), the hand figure in ``doc/sizing.md``, and the ``hold`` bench at the six currents. None is built.
+     - The hand figure is in ``doc/sizing.md`` (``make sizing``, commit 0fb0485): over the grid the worst margin of the candidate loops is 10 to 11 degrees without a lead, 36 to 37 degrees with the zero ten times above the output pole and 49 degrees with it five times above, against 13, 37.5 and 50 degrees for the plan's probe case in the same model. The OTA, the loop cells, the ``stability`` bench (45 degrees or more at every binding corner) and the ``hold`` bench are not built (``parcel:cell:ota``, ``parcel:bench:stability``).
