@@ -68,7 +68,7 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - Reset is held from ``pd`` high until the first falling edge of ``frame`` after ``pd`` falls. That edge clears the decision latch, and ``pd`` never does.
      - Needs the ``control`` cell, the bias and the comparators, and the ``wakeup`` bench with ``frame`` low as ``pd`` falls. None is built (``parcel:review:wake_frame_low``, ``parcel:cell:control``). The case is also one of the second review of the plan.
    * - R15
-     - open
+     - generators done, channel open
      - The ramps follow the quadratic to 1.95 V (0.25 V) at 760.8 us and run at 10 mV/us to 2.02 V (0.18 V) at 767.8 us, with clock edges to 775 us. A decision after the ramp has passed the start level reads as a current below the range.
      - The ramp and clock generators run past the start level to 2.02 V (0.18 V) and 775 us, and ``tests/analysis/run`` checks their end points; ``analysis/recover.tcl`` reads a decision past the start level as a current below the range (``doc/analysis.md``). The comparator, the ``control`` cell and the ``idle`` bench (both ``done`` high, ``frame_us`` within 800 us, own row) are not built (``parcel:review:idle_channel``, ``parcel:bench:idle``). The case is also one of the second review of the plan.
    * - R16
@@ -84,7 +84,7 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - At most 80 fF is switched at the clock in both channels together (29 uA at 3.6 V and 100 MHz), beside 20 uA of bias.
      - Needs the comparator, the clock gating of the ``control`` cell and the conversion bench for the ``active`` row at 600 nA and 20 nA, with a hand C V f figure. None is built. The hand estimate of ``doc/sizing.md`` (``make sizing``, commit 0fb0485) is 85.8 fF switched at the clock in both channels, against 80 fF (``parcel:sizing:clocked_cap``).
    * - R19
-     - open
+     - generator done, bench open
      - The period rule P S below 1 % holds from 1 us to 760.8 us. Before 1 us the 10 ns floor costs up to 3 % at 600 nA, which the budget carries, and from 760.8 us to 775 us the period is a fixed 100 ns. The trim line carries the calibration's quantisation of up to 0.8 %.
      - ``analysis/clock.tcl`` holds P S below 1 % from 1.01 us to 760.8 us (worst 0.9998 %), keeps the 10 ns floor before 1 us and 100 ns from 760.8 us to 775 us, and ``tests/analysis/run`` checks P/t before 1 us at 600 nA (3.000 %) and 200 nA (1.000 %), both exactly on the plan's figures (``doc/analysis.md``). The conversion bench at 600 nA and 200 nA is not built.
    * - R20
