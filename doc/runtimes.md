@@ -2,15 +2,25 @@
 
 Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Debian 13), from an empty `build/`, on the design of commit 856b6fc, with the `trim` bench at abstol 1e-13. Core-seconds are user plus system time. Each ngspice run uses one thread (`OMP_NUM_THREADS=1`).
 
+The build, test and sign-off steps below were timed again from an empty `build/` on commit d828543, which adds the layout test cells and their checks, and the budget, analysis and sizing tests on commit 7c6851b. The bench table further down is from commit 856b6fc, whose integrators and benches are unchanged since.
+
 | Step | Command | Wall (s) | Core-seconds |
 |---|---|---|---|
-| Netlists | `make netlist` | 0.2 | 0.1 |
-| Layouts | `make layout` | 1.1 | 1.0 |
-| Extraction and MIM merge | `make extract` | 2.6 | 2.4 |
-| `check_ring` tests | `tests/check_ring/run` | 9.3 | 8.9 |
+| Netlists | `make netlist` | 0.4 | 0.4 |
+| Layouts | `make layout` | 2.7 | 2.7 |
+| Extraction and MIM merge | `make extract` | 7.6 | 7.3 |
+| `check_ring` tests | `tests/check_ring/run` | 7.3 | 7.4 |
 | `merge_mim` tests | `tests/merge_mim/run` | 0.1 | 0.1 |
-| `check_ring` on both cells | `make rings` | 0.9 | 0.9 |
-| Whole sign-off | `signoff run signoff/frontend.toml` | 113.0 | 325.3 |
+| `check_centroid` tests | `tests/check_centroid/run` | 6.1 | 6.1 |
+| `check_shield` tests | `tests/check_shield/run` | 4.0 | 4.1 |
+| Budget tests | `tests/budget/run` | 1.2 | 1.2 |
+| Analysis tests | `tests/analysis/run` | 7.4 | 7.4 |
+| Sizing tests | `tests/sizing/run` | 0.2 | 0.2 |
+| `check_ring` on the built cells | `make rings` | 1.9 | 1.9 |
+| `check_centroid` on the built arrays | `make centroids` | 1.0 | 1.0 |
+| `check_shield` on `route_100` | `make shields` | 0.3 | 0.2 |
+| Whole sign-off | `signoff run signoff/frontend.toml` | 102.1 | 296.3 |
+| Error budget | `make budget` | 0.1 | 0.1 |
 
 | Bench | Corner | Wall (s) | Core-seconds |
 |---|---|---|---|
@@ -24,14 +34,16 @@ Each step was timed with `/usr/bin/time` on this project's machine (8 cores, Deb
 | `integrate` | slow_cold | 3.1 | 3.1 |
 | `integrate` | fast_hot | 4.1 | 4.7 |
 
-The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 60 s for one 20 pA conversion of the whole front end. The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners, one after another) took 580 s of wall time.
+The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 30 s for one 20 pA conversion of the whole front end (R21). The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners, one after another) took 580 s of wall time.
 
-A whole sign-off runs six bench runs and one planted fault.
+A whole sign-off runs nine bench runs and two planted faults.
 
-| CI run of a clean clone (`.ci/run`, empty `HOME`) | Wall (s) | Core-seconds |
-|---|---|---|
-| 8 cores | 132.4 | 372.9 |
-| 2 cores (`taskset -c 0,1`) | 217.7 | 333.6 |
+| CI run of a clean clone (`.ci/run`, empty `HOME`) | Commit | Wall (s) | Core-seconds |
+|---|---|---|---|
+| 8 cores | 856b6fc | 132.4 | 372.9 |
+| 2 cores (`taskset -c 0,1`) | 856b6fc | 217.7 | 333.6 |
+| 8 cores | 7c6851b | 176.5 | 405.2 |
+| 2 cores (`taskset -c 0,1`) | 7c6851b | 236.6 | 356.6 |
 
 | Hand sizing (`make sizing`, commit 0fb0485, outside CI) | Wall (s) | Core-seconds |
 |---|---|---|
