@@ -1,4 +1,5 @@
 CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100
+BENCHES := integrate
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -6,9 +7,9 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis rings centroids shields crossings injection oneway sizing behavioural clean
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis rings centroids shields crossings injection oneway sizing behavioural clean
 
-all: layout netlist signoff
+all: layout netlist benches signoff
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -28,6 +29,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 		-o ../build/netlist -N $*.spice $*.sch > ../build/$*.netlist.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 
+# testbench decks netlisted from xschem; the schematics of the cells come in
+# too, and the sign-off drops them for the extracted netlists
+benches: $(BENCHES:%=build/benches/%.sp)
+
+build/benches/%.sp: xschem/tb_%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	mkdir -p build/benches $(HOME)/.xschem
+	rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
+		-o ../build/benches -N $*.sp tb_$*.sch > ../build/tb_$*.netlist.log 2>&1
+	@grep -q '^\.endc' $@ || { echo "xschem wrote no control block for tb_$*"; exit 1; }
+
 # the kit's extraction with parallel MIM units merged; the sign-off simulates it
 extract: $(CELLS:%=build/merged/%.spice)
 
@@ -35,7 +47,7 @@ build/merged/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_mim.tcl
 	signoff extract signoff/extract.toml $* > build/$*.extract.log 2>&1 || { tail -20 build/$*.extract.log; exit 1; }
 	tclsh layout/merge_mim.tcl build/extracted/$*.spice $@
 
-signoff: layout netlist extract
+signoff: layout netlist benches extract
 	signoff run $(CONFIG)
 
 check: test signoff
@@ -94,7 +106,7 @@ shields: layout
 CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold
 
 # every bench at every crossing, then fail if any row missed
-crossings: layout netlist extract
+crossings: layout netlist benches extract
 	status=0; \
 	for corner in $(CROSSINGS); do \
 		for bench in integrate reset trim; do \
