@@ -33,6 +33,11 @@ vt3 t3 0 0
 xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
 ipulse_red 0 vc_red pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
 
+* the extraction has no well-to-substrate diode, so the cascode's n-well
+* (drawn 12.82 x 3.24 um, tied to we) gets the kit's nearest model here
+vwell_red we_red well_red 0
+xwell_red well_red vss ddnwpsub ab=41.5368p pb=32.12u
+
 .options method=gear reltol=1e-4 gmin=1e-15
 
 .control
@@ -46,24 +51,55 @@ meas tran red_after find v(vc_red) at=11u
 meas tran red_start find v(vc_red) at=25u
 meas tran red_end find v(vc_red) at=775u
 
-* signed: positive charge or current raises the node
+* around the 15 fC pulse
+meas tran ox_pulse_start find v(vc_ox) at=12u
+meas tran ox_pulse_end find v(vc_ox) at=19.6u
+meas tran red_pulse_start find v(vc_red) at=12u
+meas tran red_pulse_end find v(vc_red) at=19.6u
+
+meas tran we_ox_current avg i(vwe_ox) from=25u to=775u
+meas tran we_red_current avg i(vwe_red) from=25u to=775u
+meas tran well_red_current avg i(vwell_red) from=25u to=775u
+
+* signed: positive charge raises the node
 let ox_q = 200*(ox_after - ox_before)*1e3
 let red_q = 200*(red_after - red_before)*1e3
-let ox_i = 200*(ox_end - ox_start)/750*1e6
-let red_i = 200*(red_end - red_start)/750*1e6
 let ox_swing = (ox_after - ox_start)*1e3
 let red_swing = (red_start - red_after)*1e3
 echo "swing_ox_mv = $&ox_swing"
 echo "swing_red_mv = $&red_swing"
 echo "charge_ox_signed_afc = $&ox_q"
 echo "charge_red_signed_afc = $&red_q"
-echo "leak_ox_signed_fa = $&ox_i"
-echo "leak_red_signed_fa = $&red_i"
+
+* node capacitance at code 7 in this run, from the pulse
+let ox_ff = 15/(ox_pulse_start - ox_pulse_end)
+let red_ff = 15/(red_pulse_end - red_pulse_start)
+
+* currents in the signal direction, out of vc_ox into the oxidation
+* electrode and from the reduction electrode into vc_red
+let ox_node = -ox_ff*(ox_end - ox_start)/750e-6*1e-3
+let red_node = red_ff*(red_end - red_start)/750e-6*1e-3
+let ox_electrode = we_ox_current*1e12
+let red_electrode = -we_red_current*1e12
+let red_well = well_red_current*1e12
+
+* what vc gets that the electrode does not supply, and the reverse
+let ox_error = ox_node - ox_electrode
+let red_error = red_node - red_electrode
+echo "node_ff = $&ox_ff"
+echo "node_ff = $&red_ff"
+echo "node_pa = $&ox_node"
+echo "node_pa = $&red_node"
+echo "electrode_pa = $&ox_electrode"
+echo "electrode_pa = $&red_electrode"
+echo "well_red_pa = $&red_well"
+echo "leak_ox_signed_pa = $&ox_error"
+echo "leak_red_signed_pa = $&red_error"
 
 let charge_ox = abs(ox_q)/1e3
 let charge_red = abs(red_q)/1e3
-let leak_ox = abs(ox_i)/1e3
-let leak_red = abs(red_i)/1e3
+let leak_ox = abs(ox_error)
+let leak_red = abs(red_error)
 echo "charge_fc = $&charge_ox"
 echo "charge_fc = $&charge_red"
 echo "leak_pa = $&leak_ox"
