@@ -72,9 +72,9 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - The ramps follow the quadratic to 1.95 V (0.25 V) at 760.8 us and run at 10 mV/us to 2.02 V (0.18 V) at 767.8 us, with clock edges to 775 us. A decision after the ramp has passed the start level reads as a current below the range.
      - The ramp and clock generators run past the start level to 2.02 V (0.18 V) and 775 us, and ``tests/analysis/run`` checks their end points; ``analysis/recover.tcl`` reads a decision past the start level as a current below the range (``doc/analysis.md``). The comparator, the ``control`` cell and the ``idle`` bench (both ``done`` high, ``frame_us`` within 800 us, own row) are not built (``parcel:review:idle_channel``, ``parcel:bench:idle``). The case is also one of the second review of the plan.
    * - R16
-     - integrators built, leakage split open
+     - bench done, row missed
      - The leakage term counts only current that the electrode does not supply. The reduction cascode's drain junction lies between ``vc`` and its n-well on the electrode, so its current is measured like the Faradaic current. The n-well-to-substrate share is computed from the kit's diode model and the drawn well, because the extraction has no such diode.
-     - The ``reset`` bench holds ``we`` with a source and counts every current onto ``vc``. Its ``reset_leak`` row reads 0.58 pA at fast_hot against 0.15 pA, from ``integrator_red`` (``doc/integrators.md``, ``signoff/pending``). The bench does not yet print the part that the electrode supplies, and the hand figure for the n-well diode at fast_hot is not made.
+     - The ``reset`` bench prints the rate of charge on ``vc`` with the node's own capacitance, the electrode source's current and their difference, which the ``reset_leak`` row holds, and places the kit's ``ddnwpsub`` diode with the drawn well's 41.54 um2 and 32.12 um from ``we_red`` to ``vss``. A run of the deck of ``signoff sim signoff/frontend.toml reset --corner fast_hot`` on commit 026cf03 with every source measured found that the reduction electrode supplies 0.550 pA and ``vc_red`` gains 0.554 pA at fast_hot (typical 0.0054 pA and -0.0044 pA), so 0.004 pA is error, and ``integrator_ox`` nets 0.0003 pA (``doc/integrators.md``). The well diode carries 2.33 pA at fast_hot in the bench and 2.22 pA by hand from the model's area and sidewall currents. ``signoff run signoff/frontend.toml`` on commit 5675f66 gives ``reset_leak`` 0.025 pA at typical, 0.014 pA at slow_cold and 2.33 pA at fast_hot, missed from the well alone (``signoff/pending``).
    * - R17
      - open
      - Calibration and measurement are two transients of one run, each from its own operating point (``alterparam`` and ``reset``, which keep the sample's mismatch). A step of the input current belongs to the ``settle`` bench.

@@ -80,7 +80,7 @@ The trim terms are capacitance errors and apply at every current, so the 600 nA 
 
 ## Budget per corner
 
-From `signoff run signoff/frontend.toml` on the design of commit d828543 and `tclsh analysis/budget.tcl --listed fast_hot` at commit 6035d1b. Each measured entry is the worse of the two channels, with its figure in parentheses.
+From `signoff run signoff/frontend.toml` and `make budget` on commit 5675f66. Each measured entry is the worse of the two channels, with its figure in parentheses.
 
 | Term | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -88,15 +88,15 @@ From `signoff run signoff/frontend.toml` on the design of commit d828543 and `tc
 | Comparator offset | 1.500 % | 1.500 % | 1.500 % |
 | Net kickback | 0.750 % | 0.750 % | 0.750 % |
 | Reset charge | 0.210 % (0.0315 fC) | 0.219 % (0.0329 fC) | 0.358 % (0.0537 fC) |
-| Leakage | 0.075 % (0.0149 pA) | 0.020 % (0.0040 pA) | 2.909 % (0.582 pA) |
+| Leakage | 0.123 % (0.0247 pA) | 0.072 % (0.0143 pA) | 11.630 % (2.326 pA) |
 | Wake-up charge | 0.750 % | 0.750 % | 0.750 % |
 | Trim step | 0.972 % (1.944 %) | 0.985 % (1.970 %) | 0.956 % (1.913 %) |
 | Calibration quantisation | 0.800 % | 0.800 % | 0.800 % |
 | Cascode output conductance | 0.500 % | 0.500 % | 0.500 % |
-| Sum at 20 pA | 6.557 % | 6.524 % | 9.523 %, over |
-| Sum at 600 nA | 6.008 % | 6.021 % | 6.003 % |
+| Sum at 20 pA | 6.605 % | 6.576 % | 18.244 %, over |
+| Sum at 600 nA | 6.008 % | 6.021 % | 6.004 % |
 
-fast_hot misses the budget by 1.72 %. The excess is the leakage of `integrator_red`, 2.909 % against the plan's 0.75 % (the `reset_leak` row, described in `doc/integrators.md`). The `trim` row, which compares the capacitance at 20 nA and at 20 pA, reads up to 0.81 % at fast_hot. A code set at 20 nA carries that difference into a 20 pA reading, and no term of the plan holds it.
+fast_hot misses the budget by 10.44 %. The excess is the leakage of `integrator_red`, 11.630 % against the plan's 0.75 %, almost all of it the current of the reduction cascode's n-well to the substrate (the `reset_leak` row, described in `doc/integrators.md`). The `trim` row, which compares the capacitance at 20 nA and at 20 pA, reads up to 0.81 % at fast_hot. A code set at 20 nA carries that difference into a 20 pA reading, and no term of the plan holds it.
 
 ## Running the budget
 

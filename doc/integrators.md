@@ -54,20 +54,56 @@ The sign-off simulates the kit extraction of each cell (Magic, through `signoff 
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| `reset` | trim code 7, cascode held off with its gate 0.3 V beyond its source, `frame` falls at 10 us, a 2 nA pulse of 7.5 us then makes the 75 mV swing | `charge_fc`: charge on `vc` at release, as 200 fF times the step; `leak_pa`: current onto `vc` from 25 us to 775 us |
+| `reset` | trim code 7, cascode held off with its gate 0.3 V beyond its source, `frame` falls at 10 us, a 2 nA pulse of 7.5 us then makes the 75 mV swing, the kit's `ddnwpsub` diode from `we_red` to `vss` with the drawn well's 41.54 um2 and 32.12 um | `charge_fc`: charge on `vc` at release, as 200 fF times the step; `node_ff`: node capacitance, the 15 fC of the pulse over its step; `node_pa`: `node_ff` times the slope of `vc` from 25 us to 775 us; `electrode_pa`: average current of the electrode source over the same window; `well_red_pa`: current of the well diode; `leak_pa`: magnitude of `node_pa` less `electrode_pa` |
 | `trim` | 20 nA and 20 pA through the cascode at codes 0, 7 and 15 | effective capacitance from the time for a 0.95 V swing at 20 nA and from the 750 us swing at 20 pA, `agree_pct`, `low_ff`, `high_ff`, `span_pct`, `step_pct` |
 | `integrate` | 20 pA for 780 us on both cells at code 7 | `swing_mv`, and the time of one such run |
 
 Each figure is printed once for each channel, and every row holds at typical, slow_cold and fast_hot. `make crossings` runs the three benches at the other five corners of the specification.
 
+`node_pa` and `electrode_pa` are signed in the direction of the channel's signal current: out of `vc_ox` into the oxidation electrode, and from the reduction electrode into `vc_red`. `leak_pa` is therefore the leakage that is error, and the signed difference is printed as `leak_ox_signed_pa` and `leak_red_signed_pa`.
+
+## Leakage
+
+A leakage current is error only where the electrode does not supply it. While the loop regulates, the electrode's current is whatever the cascode and every junction on the electrode node draw, and only the part that reaches `vc` is integrated. The leakage terms therefore divide as follows.
+
+| Path | `integrator_ox` | `integrator_red` | Kind |
+|---|---|---|---|
+| Electrode to `vc` | cascode channel | cascode channel, and the cascode's drain junction to its n-well on `we` | signal |
+| `vc` to other nets | cascode drain to substrate, reset switch and dummy junctions in their n-well on `vdd`, reset switch channel | reset switch and dummy junctions to substrate, reset switch channel | error |
+| Electrode to other nets | cascode source to substrate, later the settling device | n-well to substrate, later the settling device | error |
+
+The bench holds the electrode with a source and takes the leakage as the rate of charge on `vc` less that source's current, so the drain junction of the reduction cascode cancels and every error path remains. The kit's extraction has no well-to-substrate diode, so the bench places one from `we_red` to `vss`. The kit has no plain n-well diode. Its `ddnwpsub` is the junction of an isolation box's n-well and buried layer to the p substrate, whose perimeter term is an n-well sidewall against the substrate, so it is the nearest model. `dantenna` is an n+ diffusion in the p-well, and its model gives 0.17 nA at 2 V and 27 C for this area, so it is no guide to a well. The well is the cascode's own, 12.82 um by 3.24 um (41.54 um2, 32.12 um), read from `build/gds/integrator_red.gds` on layer 31/0.
+
+The slope is turned into a current with the node's own capacitance at code 7 in the same run, not with 200 fF. A junction leaks a current whatever the capacitance, and once the trim has brought the node to 200 fF the same current reads as itself. With 200 fF the bench read a current 200/190 times too large at fast_hot and 200/223 times too small at slow_cold, and at fast_hot the 5 % excess of the 0.55 pA that the electrode supplies showed as 0.03 pA of error.
+
+A run of the deck that `signoff sim signoff/frontend.toml reset --corner fast_hot` wrote on commit 026cf03 (before the well diode), with every source averaged from 25 us to 775 us, divides the currents as below. Positive is current into the source, and the node current is the rate of charge in the signal direction.
+
+| Source | fast_hot | typical |
+|---|---|---|
+| `vwe_red` | -0.550 pA | -0.0054 pA |
+| `vc_red`, node | 0.554 pA | -0.0044 pA |
+| `vpre_red` | 0.076 pA | -0.0020 pA |
+| `vcas_red` | 0.0007 pA | 0.0000 pA |
+| trim gate `vt3` | 0.0007 pA | 0.0000 pA |
+| `vwe_ox` | -0.0030 pA | 0.0007 pA |
+| `vc_ox`, node | -0.0033 pA | 0.0155 pA |
+| `vdd` | -1.508 pA | -0.0113 pA |
+| `vpre_ox` | 1.290 pA | 0.0067 pA |
+| `vss` | 0.504 pA | -0.0115 pA |
+| `rst_n`, `rst` | 0.0016 pA | -0.0001 pA |
+
+At fast_hot the reduction electrode supplies 0.550 pA and `vc_red` gains 0.554 pA, so the drain junction carries almost all of it and 0.004 pA is error. The 0.504 pA into `vss` and 0.076 pA into `vpre_red` are mostly the charging current of the node's capacitors (base units and wiring to `vss`, the seven selected trim units to `vpre_red`). In `integrator_ox` the n-wells on `vdd` leak 1.29 pA into the pmos sources on `vpre_ox`, away from `vc`. The ox node gains 3.3 fA against its signal and the electrode loses 3.0 fA to the substrate, and the two errors nearly cancel. The sources sum to -0.187 pA at fast_hot and -0.023 pA at typical, because the currents of the ox cell's wells converge only to ngspice's default current tolerance of 1 pA. The same deck without `integrator_ox` sums within 0.003 pA and puts 0.545 pA on `vc_red`, so the reduction figures hold to about 0.01 pA.
+
+The well diode, by the same deck with the diode added, carries 2.33 pA at fast_hot, 0.015 pA at typical and 0.008 pA at slow_cold. Below 40 C most of that is the 1e-15 S of `gmin` across each of the model's four diodes (8 fA at 2 V). By hand, the model's area current of 4.052e-18 A/um2 and its sidewall current of 21.31e-18 A/um give 0.17 fA and 0.68 fA at 27 C. The model's temperature law (tlev 2, xti 2.112, emission 1.01 for the area and 1 for the sidewall) raises them by 2469 and 2669 at 85 C, to 0.42 pA and 1.80 pA, 2.22 pA in all. The simulator adds 0.10 pA from the subcircuit's two capacitance diodes, so the hand figure is 5 % below the bench's.
+
 ## Figures
 
-The figures below are from `signoff run signoff/frontend.toml` on the design of commit 856b6fc (extracted cells, merged MIM units), with the `trim` bench at abstol 1e-13 as committed after it, and the crossing column from `make crossings` on the same design. Each entry is the worse of the two channels.
+The figures below are from `signoff run signoff/frontend.toml` on commit 5675f66 (extracted cells, merged MIM units, the `trim` bench at abstol 1e-13), which gives the figures of commit 856b6fc for every row but `reset_leak`. The crossing column is from `make crossings` on commit 856b6fc, and for `reset_leak` from `signoff sim signoff/frontend.toml reset --corner CORNER` at the five crossings on commit 5675f66. Each entry is the worse of the two channels.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst crossing |
 |---|---|---|---|---|---|
 | `reset_charge` | 0.11 fC | 0.031 fC | 0.033 fC | 0.054 fC | 0.090 fC (slow_fast_hot) |
-| `reset_leak` | 0.15 pA | 0.015 pA | 0.004 pA | 0.58 pA, missed | 0.58 pA (fast_hot_low), missed |
+| `reset_leak` | 0.15 pA | 0.025 pA | 0.014 pA | 2.33 pA, missed | 2.37 pA (fast_hot_passives_high), missed |
 | `trim` | 1 % | 0.68 % | 0.21 % | 0.81 % | 0.53 % (slow_fast_hot) |
 | `trim_low` | 200 fF at most | 179.2 fF | 193.2 fF | 165.3 fF | 193.1 fF (fast_hot_passives_high) |
 | `trim_high` | 200 fF at least | 238.9 fF | 258.5 fF | 219.3 fF | 219.3 fF (fast_hot_low) |
@@ -76,7 +112,7 @@ The figures below are from `signoff run signoff/frontend.toml` on the design of 
 
 The node capacitance at code 7 is 205 to 207 fF at typical, 223 fF at slow_cold and 190 fF at fast_hot, so the code that gives 200 fF lies between 3 and 10 at every corner.
 
-The `reset_leak` miss comes from `integrator_red` alone (`integrator_ox` leaks 3.5 fA at fast_hot). The reduction cascode's n-well sits on the electrode at 2.0 V, and at 85 C the edge of its drain junction leaks about 0.5 pA into `vc`. Three attempts were run on the reset deck of the merged extraction at fast_hot, on the layout before the trim groups moved (the cascode is drawn the same in both): the cascode gate 0.1 V past its source gave 0.52 pA, the gate at the source 0.74 pA, and the cascode drain diffusion halved 0.55 pA, against 0.56 pA with the gate 0.3 V past the source. The miss stands in `signoff/pending` with 0.58 pA. It amounts to 2.9 % at 20 pA, where the plan allows 0.75 %.
+The `reset_leak` miss comes from the n-well of the reduction cascode. Its diode to the substrate carries 2.33 pA of the electrode's current to `vss` at fast_hot, and the rest of `integrator_red` adds 0.004 pA (`integrator_ox` 0.0003 pA). The 0.55 pA of the cascode's drain junction, which stood in this row before, reaches `vc` and is signal. The well's current is 0.42 pA of area and 1.80 pA of sidewall by the hand figure above. A square well of the same area (25.8 um of perimeter) would still leak about 1.9 pA, so redrawing the well cannot meet the row. It amounts to 11.6 % at 20 pA, where the plan allows 0.75 %, and the miss stands in `signoff/pending`.
 
 ### Checks by hand
 
