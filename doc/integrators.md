@@ -76,7 +76,7 @@ The bench holds the electrode with a source and takes the leakage as the rate of
 
 The slope is turned into a current with the node's own capacitance at code 7 in the same run, not with 200 fF. A junction leaks a current whatever the capacitance, and once the trim has brought the node to 200 fF the same current reads as itself. With 200 fF the bench read a current 200/190 times too large at fast_hot and 200/223 times too small at slow_cold, and at fast_hot the 5 % excess of the 0.55 pA that the electrode supplies showed as 0.03 pA of error.
 
-A run of the deck that `signoff sim signoff/frontend.toml reset --corner fast_hot` wrote on commit 026cf03 (before the well diode), with every source averaged from 25 us to 775 us, divides the currents as below. Positive is current into the source, and the node current is the rate of charge in the signal direction.
+A run of the decks that `signoff sim signoff/frontend.toml reset --corner fast_hot` and `--corner typical` wrote on commit 026cf03 (before the well diode), with every source averaged from 25 us to 775 us, divides the currents as below. Positive is current into the source, and the node current is the rate of charge in the signal direction.
 
 | Source | fast_hot | typical |
 |---|---|---|
