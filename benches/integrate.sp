@@ -26,7 +26,8 @@ vt2 t2 0 {vdd}
 vt3 t3 0 0
 xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* abstol 1e-13 moves the swing by 0.3 mV, inside 2 % of 75 mV (doc/tolerances.md)
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12
 
 .control
 tran 100n 781u

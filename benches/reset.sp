@@ -33,7 +33,9 @@ vt3 t3 0 0
 xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
 ipulse_red 0 vc_red pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* not settled: the kit's 55 mOhm MIM resistors leave a round-off floor on vc, and at fast_hot
+* the ox leakage reads 3.5 fA against 212 fA without them (doc/tolerances.md)
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12
 
 .control
 tran 10n 780u

@@ -34,7 +34,8 @@ vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
 xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
 
-* at the default abstol of 1 pA the 20 pA capacitance moved by up to 0.5 %
+* not settled: abstol 1e-14 moves the agreement by up to 0.56 % and takes 32 minutes a corner,
+* because the kit's 55 mOhm MIM resistors set the error (doc/tolerances.md)
 .options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13
 
 .control
