@@ -4,9 +4,9 @@ The integrator benches measure a node of about 200 fF that floats after reset. A
 
 ## Error source
 
-The kit's `cap_cmim` subcircuit (`capacitors_mod.lib`) puts a 55 mOhm resistor in series with each capacitor. A merged instance of m units holds m of them in parallel, so the 36 base units sit behind 1.5 mOhm, a conductance of 650 S, while the capacitor's own companion conductance at a 100 ns step is about 1e-6 S. The linear solve loses about nine of its sixteen digits to that ratio, and every time step leaves a round-off error on `vc` that the Newton loop works off only as far as abstol demands. The error therefore moves with abstol, with the linear solver, with the integration formula and with the number of steps, and a drift smaller than the round-off floor is lost altogether. The resistor itself has no physical effect here: its time constant with the 36 units is 2e-16 s, and 20 nA through it drops 3e-11 V.
+The kit's `cap_cmim` subcircuit (`capacitors_mod.lib`) puts a 55 mOhm resistor in series with each capacitor. A merged instance of m units holds m of them in parallel, so the 36 base units sit behind 1.5 mOhm, a conductance of 650 S, while the capacitor's own companion conductance at a 100 ns step is about 1e-6 S. The ratio is about 6e8, so the linear solve keeps only about seven of its sixteen digits, and every time step leaves a round-off error on `vc` that the Newton loop works off only as far as abstol demands. The error therefore moves with abstol, with the linear solver, with the integration formula and with the number of steps, and a drift smaller than the round-off floor is lost altogether. The resistor itself has no physical effect here: its time constant with the 36 units is 2e-16 s, and 20 nA through it drops 3e-11 V.
 
-The evidence is that every figure stops moving once the resistor is taken out, and that it stops moving in the same way when the resistor is made a thousand times larger. The runner replaces `cap_cmim` in the cells by a copy of the kit's subcircuit with another series resistor (`--mim-series`). With 55 mOhm the copy gives the kit's figures to the last digit.
+The evidence is that every figure stops moving with abstol once the resistor is taken out, that the same happens when the resistor is made a thousand times larger, and that the two linear solvers of ngspice give different figures with the resistor and the same figures without it. The runner replaces `cap_cmim` in the cells by a copy of the kit's subcircuit with another series resistor (`--mim-series`). With 55 mOhm the copy gives the kit's figures to the last digit.
 
 | `integrate` (swing, mV) | MIM series resistor | abstol | `integrator_ox` | `integrator_red` | Core-seconds |
 |---|---|---|---|---|---|
@@ -21,7 +21,7 @@ The evidence is that every figure stops moving once the resistor is taken out, a
 | copy | none | 0.1 pA | 75.516 | 75.581 | 1.5 |
 | copy | none | 0.01 pA | 75.516 | 75.581 | 1.6 |
 
-With the kit's resistor the swing of `integrator_ox` halves its distance to the resistor-free figure for each decade of abstol, at 17 times the time. `integrator_red` sits at 0.2 V and `integrator_ox` at 2 V, and the round-off scales with the node voltage, so `integrator_ox` always carries the larger error.
+With the kit's resistor the swing of `integrator_ox` halves its distance to the resistor-free figure for each decade of abstol, at 17 times the time. `integrator_ox` always carries the larger error. Its node sits at 2 V and that of `integrator_red` at 0.2 V, which fits a round-off that scales with the node voltage.
 
 ## Other settings
 
@@ -38,7 +38,7 @@ Each setting below was tried on the `integrate` deck at abstol 1 pA, with the ki
 | vntol 1 nV | 76.186 | 75.523 | | | 1.2 |
 | chgtol 1e-16 | 76.168 | 75.556 | | | 1.3 |
 | trtol 1 | 76.168 | 75.549 | | | 1.5 |
-| KLU solver (`klu`) | 76.067 | 75.429 | | | 1.6 |
+| KLU solver (`klu`) | 76.067 | 75.429 | 75.516 | 75.581 | 1.6 |
 | pivrel 0.5 | 76.180 | 75.524 | | | 1.4 |
 
 The Newton tolerance on the floating node is abstol itself, and vntol and reltol do not reach the error. Neither gmin, which leaves 2 fA on the node at 1e-15, nor chgtol and trtol, which govern the step, change it by more than 0.04 mV. At abstol 0.1 pA the kit's deck takes 22094 steps and 454051 Newton iterations against 7841 and 15693 at 1 pA, and `itl4=100` gives the same counts and figures, so the extra time is spent in steps that the tighter tolerance cuts. The initial state is not a source: `vc` is held at `vpre` by the reset switch until 1 us, the start values agree at every setting to 1 uV, and without the resistor the figures do not move with abstol, which also sets the tolerance of the operating point.
@@ -98,6 +98,23 @@ Only the 20 pA half of the `trim` bench moves. The 20 nA capacitances, and with 
 
 With the kit's resistor the `integrator_ox` agreement moves by up to 0.56 % between 0.1 pA and 0.01 pA and is still up to 0.08 % from the resistor-free figure at 0.01 pA, which took 32 minutes. Without the resistor the six figures stay within 0.002 % over two decades of abstol and both formulas, in 4 s. The worst agreement at typical is 0.234 % (`integrator_red`, code 15), where the committed figure is 0.681 % (`integrator_ox`, code 15).
 
+## Figures without the series resistor
+
+The resistor-free decks change the committed figures most where a leakage competes with the signal. At fast_hot the `integrator_ox` leakage of about 0.2 pA is 1 % of the 20 pA of the `trim` bench, and it shows in the agreement, which the kit's resistor hid as well. The agreement of `integrator_ox` rises with the number of deselected trim switches, from code 15 to code 0.
+
+| Figure, worst of the two channels | Corner | Kit MIM, committed options | No resistor, 1 pA | No resistor, 0.01 pA | No resistor, trap |
+|---|---|---|---|---|---|
+| `reset_leak` (pA) | typical | 0.0149 (ox) | 0.0045 (red) | 0.0045 (red) | 0.0045 (red) |
+| `reset_leak` (pA) | slow_cold | 0.0040 (red) | 0.0019 (ox) | | 0.0019 (ox) |
+| `reset_leak` (pA) | fast_hot | 0.582 (red), ox 0.0035 | 0.570 (red), ox 0.212 | | 0.570 (red), ox 0.212 |
+| `trim` agreement (%) | typical | 0.681 (ox, code 15) | 0.234 (red, code 15) | 0.234 (red, code 15) | 0.234 (red, code 15) |
+| `trim` agreement (%) | slow_cold | 0.206 (red, code 15) | 0.214 (red, code 15) | 0.214 (red, code 15) | 0.214 (red, code 15) |
+| `trim` agreement (%) | fast_hot | 0.809 (ox, code 0) | 1.375 (ox, code 0), missed | 1.375 (ox, code 0), missed | 1.375 (ox, code 0), missed |
+
+At fast_hot the resistor-free `trim` deck gives 1.375 % (code 0), 1.033 % (code 7) and 0.903 % (code 15) for `integrator_ox`, so the `trim` row would be missed at fast_hot as well as `reset_leak`, and the leakage of `integrator_ox` (0.21 pA) would miss the 0.15 pA limit on its own. The committed column is from `signoff run signoff/frontend.toml` at commit c75caaf, the run timed in `doc/runtimes.md`.
+
+The `reset` charge does not move with abstol, but it does move with the step at the release edge. At slow_cold the resistor-free deck gives -32.9 aC (`integrator_red`) at the deck's 10 ns step and -29.1 aC at a 1 ns maximum step, and trap gives -20.8 aC and -25.8 aC. The 10 ns step therefore leaves about 4 aC on the slow_cold charge, which is 3.5 % of the 0.11 fC limit and is set by the tran line, not by the options line.
+
 ## Chosen settings
 
 A setting is kept when its figures move by less than 2 % of their limit against the next tighter abstol. The `integrate` swing has no limit, and 2 % of the nominal 75 mV swing (1.5 mV) stands in for one.
@@ -116,7 +133,9 @@ The runner `analysis/tolerance/run BENCH NAME [--corner C] [--options 'OPTIONS']
 
 | Rows | Command | Commit |
 |---|---|---|
-| every run at 1 pA, every resistor-free run, the other settings and the held node | `analysis/tolerance/study` | 7159445 |
+| every run at 1 pA, every resistor-free run, the other settings, the held node and the corners | `analysis/tolerance/study` | 3f0bf1d |
+| `integrate`, no resistor, KLU solver | `analysis/tolerance/run integrate series0_klu --mim-series 0 --options 'method=gear reltol=1e-4 gmin=1e-15 klu'` | 3f0bf1d |
+| `reset`, slow_cold, no resistor, 1 ns maximum step, gear and trap | `analysis/tolerance/run reset series0_tmax1n --corner slow_cold --mim-series 0 --sed 's/^tran 10n 780u$/tran 10n 780u 0 1n/'`, and `series0_trap_tmax1n` with `--options 'method=trap reltol=1e-4 gmin=1e-15'` | 3f0bf1d |
 | `integrate`, kit, 0.1 pA and 0.01 pA | `analysis/tolerance/run integrate abstol13 --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13'`, and `abstol14` with 1e-14 | 077beab |
 | `integrate`, kit, 0.1 pA with `itl4=100` | `analysis/tolerance/run integrate abstol13_itl4 --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13 itl4=100'` | d14ffe6 |
 | `reset`, kit, 0.1 pA and 0.01 pA | `analysis/tolerance/run reset abstol13 --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13'`, and `abstol14` with 1e-14 | 077beab |
