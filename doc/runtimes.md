@@ -59,7 +59,7 @@ The runs of `doc/tolerances.md` were timed on the design of commit 026cf03 with 
 | Bench | Kit MIM, 1 pA | Kit MIM, 0.1 pA | Kit MIM, 0.01 pA | Without the MIM series resistor, 1 pA |
 |---|---|---|---|---|
 | `integrate` | 1.4 | 30.3 | 536.5 | 1.3 |
-| `reset` | 12.8 | RESET13TIME | RESET14TIME | 12.8 |
+| `reset` | 12.8 | 3545.0 | stopped at 3576.8, at 233 us of 780 us | 12.8 |
 | `trim` | 4.4 | 73.3 | 1913.6 | 4.5 |
 
 With the options lines of commit c75caaf (`integrate` and `reset` at 1 pA, `trim` at 0.1 pA, the settings that ran before), the whole sign-off (`signoff run signoff/frontend.toml`, pinned with `taskset -c 0,1`, from a built `build/`) took 201.5 s of wall time and 310.7 core-seconds, of which the spec group took 196 s. It runs six bench runs (`reset` and `trim` at three corners) and two planted faults. The `integrate` bench is not run by the sign-off, because no row uses its figure.

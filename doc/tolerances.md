@@ -50,8 +50,8 @@ The `reset` bench steps by 10 ns, ten times finer than `integrate`, and its leak
 | `reset`, typical | Charge ox (aC) | Charge red (aC) | Leak ox (fA) | Leak red (fA) | Core-seconds |
 |---|---|---|---|---|---|
 | kit, 1 pA | -30.6 | -31.48 | -14.93 | -4.29 | 12.8 |
-| kit, 0.1 pA | RESET13 |
-| kit, 0.01 pA | RESET14 |
+| kit, 0.1 pA | -30.2 | -38.66 | 0 | 0 | 3545.0 |
+| kit, 0.01 pA | stopped at 233 us of 780 us | | | | 3576.8 |
 | kit, trap | -32.2 | -31.16 | 0 | 0 | 13.5 |
 | kit, gear order 1 | -31.0 | -48.2 | -0.80 | -1.25 | 12.6 |
 | kit, maximum step 1 us | -32.4 | -35.86 | 37.07 | 36.05 | 0.3 |
@@ -73,9 +73,9 @@ The `reset` bench steps by 10 ns, ten times finer than `integrate`, and its leak
 | no resistor, maximum step 1 us | -53.8 | -90.40 | 212.27 | 569.89 | 0.5 |
 | `vc` held by a source, operating point | | | 157.50 | 513.67 | 0.2 |
 
-Without the resistor the leakage of both channels is the same to 0.3 fA under gear and trap, at every abstol and at steps of 10 ns and 1 us. With it, trap reads exactly zero wherever the drift is small, and the `integrator_ox` leakage at fast_hot reads 3.5 fA where the resistor-free deck gives 212 fA and the held node 157 fA. The held-node figure is a steady state in which every floating trim plate has reached its own equilibrium, so it checks the magnitude, not the transient figure. The leakage of `integrator_ox` at fast_hot is therefore about 0.2 pA, above the 0.15 pA limit, and the 3.5 fA of the committed figures is round-off.
+Without the resistor the leakage of both channels is the same to 0.3 fA under gear and trap, at every abstol and at steps of 10 ns and 1 us. With it, both leakages read exactly zero at 0.1 pA, as they do under trap. At 0.1 pA the deck takes 1.93 million steps (0.4 ns on average) and 51.7 million Newton iterations, the drift in each step falls below the round-off floor, and a tighter abstol makes the leakage figure worse, not better. The run at 0.01 pA was stopped after an hour of core time at 233 us of 780 us, which puts a whole run at about four hours. With the resistor at 1 pA, the `integrator_ox` leakage at fast_hot reads 3.5 fA where the resistor-free deck gives 212 fA and the held node 157 fA. The held-node figure is a steady state in which every floating trim plate has reached its own equilibrium, so it checks the magnitude, not the transient figure. The leakage of `integrator_ox` at fast_hot is therefore about 0.2 pA, above the 0.15 pA limit, and the 3.5 fA of the committed figures is round-off.
 
-The charge figure depends on the step at the release edge (the 1 us step moves the red charge by 4.4 aC) and on the formula (order 1 moves it by 17 aC). The deck's 10 ns step with gear order 2 and trap agree to 1.8 aC (ox) and 0.3 aC (red), inside 2.2 aC, with the resistor or without it.
+The charge figure depends on the step at the release edge (the 1 us step moves the red charge by 4.4 aC) and on the formula (order 1 moves it by 17 aC). At typical the deck's 10 ns step gives charges under gear order 2 and trap that agree to 1.8 aC (ox) and 0.3 aC (red), inside 2.2 aC, with the resistor or without it. At slow_cold they do not (see below).
 
 The meas results carry seven significant digits, so a figure resolves 1 uV on `vc_ox` (0.27 fA of leakage, 0.2 aC of charge) and 0.1 uV on `vc_red`.
 
@@ -122,7 +122,7 @@ A setting is kept when its figures move by less than 2 % of their limit against 
 | Bench | Options line | Reason |
 |---|---|---|
 | `integrate` | `method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12` | the swing moves by 0.32 mV (ox) and 0.04 mV (red) from 1 pA to 0.1 pA, and lies 0.67 mV from the resistor-free figure |
-| `reset` | `method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12`, not settled | RESETREASON |
+| `reset` | `method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12`, not settled | the leakage moves by 14.9 fA (ox) and 4.3 fA (red) and the red charge by 7.2 aC from 1 pA to 0.1 pA, where both leakages read zero; 0.1 pA takes an hour a corner and 0.01 pA about four |
 | `trim` | `method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13`, not settled | the agreement moves by up to 0.41 % from 1 pA to 0.1 pA and by up to 0.56 % from 0.1 pA to 0.01 pA, and a run at 0.01 pA takes 32 minutes a corner; 0.1 pA is kept as the committed setting |
 
 No abstol settles `reset` or `trim` inside the CI time, and no other option of the options line removes the error. The MIM units simulated without their series resistor settle all three benches at the default 1 pA, agree with runs at 0.01 pA and with trap to within 0.3 fA, 1.8 aC, 0.002 % and 0.07 mV, and take 4 s (`trim`), 11 s (`reset`) and 1.3 s (`integrate`) a corner. That needs a resistor-free copy of `cap_cmim` in the sign-off's models and the merged netlists written against it, which is a change to the sign-off configuration and to `layout/merge_mim.tcl`, not to the decks.
