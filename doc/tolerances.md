@@ -125,7 +125,7 @@ A setting is kept when its figures move by less than 2 % of their limit against 
 | `reset` | `method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12`, not settled | the leakage moves by 14.9 fA (ox) and 4.3 fA (red) and the red charge by 7.2 aC from 1 pA to 0.1 pA, where both leakages read zero; 0.1 pA takes an hour a corner and 0.01 pA about four |
 | `trim` | `method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13`, not settled | the agreement moves by up to 0.41 % from 1 pA to 0.1 pA and by up to 0.56 % from 0.1 pA to 0.01 pA, and a run at 0.01 pA takes 32 minutes a corner; 0.1 pA is kept as the committed setting |
 
-No abstol settles `reset` or `trim` inside the CI time, and no other option of the options line removes the error. The MIM units simulated without their series resistor settle all three benches at the default 1 pA, agree with runs at 0.01 pA and with trap to within 0.3 fA, 1.8 aC, 0.002 % and 0.07 mV, and take 4 s (`trim`), 11 s (`reset`) and 1.3 s (`integrate`) a corner. That needs a resistor-free copy of `cap_cmim` in the sign-off's models and the merged netlists written against it, which is a change to the sign-off configuration and to `layout/merge_mim.tcl`, not to the decks.
+No abstol settles `reset` or `trim` inside the CI time, and no other option of the options line removes the error. The MIM units simulated without their series resistor settle all three benches at the default 1 pA, and at typical agree with runs at 0.01 pA and with trap to within 0.3 fA, 1.8 aC, 0.002 % and 0.07 mV, and take 4 s (`trim`), 11 s (`reset`) and 1.3 s (`integrate`) a corner. That needs a resistor-free copy of `cap_cmim` in the sign-off's models and the merged netlists written against it, which is a change to the sign-off configuration and to `layout/merge_mim.tcl`, not to the decks.
 
 ## Runs
 
@@ -133,7 +133,7 @@ The runner `analysis/tolerance/run BENCH NAME [--corner C] [--options 'OPTIONS']
 
 | Rows | Command | Commit |
 |---|---|---|
-| every run at 1 pA, every resistor-free run, the other settings, the held node and the corners | `analysis/tolerance/study` | 3f0bf1d |
+| every run at 1 pA, every resistor-free run, the other settings, the held node and the corners | `analysis/tolerance/study` | 7159445, 3f0bf1d |
 | `integrate`, no resistor, KLU solver | `analysis/tolerance/run integrate series0_klu --mim-series 0 --options 'method=gear reltol=1e-4 gmin=1e-15 klu'` | 3f0bf1d |
 | `reset`, slow_cold, no resistor, 1 ns maximum step, gear and trap | `analysis/tolerance/run reset series0_tmax1n --corner slow_cold --mim-series 0 --sed 's/^tran 10n 780u$/tran 10n 780u 0 1n/'`, and `series0_trap_tmax1n` with `--options 'method=trap reltol=1e-4 gmin=1e-15'` | 3f0bf1d |
 | `integrate`, kit, 0.1 pA and 0.01 pA | `analysis/tolerance/run integrate abstol13 --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13'`, and `abstol14` with 1e-14 | 077beab |
@@ -142,4 +142,4 @@ The runner `analysis/tolerance/run BENCH NAME [--corner C] [--options 'OPTIONS']
 | `trim`, kit, 0.1 pA | `analysis/tolerance/run trim abstol13` (the deck's own options) | a1b2774 |
 | `trim`, kit, 0.01 pA | `analysis/tolerance/run trim abstol14 --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14'` | 077beab |
 
-Every run is on the design of commit 026cf03, whose cells and benches the runner's commits leave unchanged. The core-seconds are user plus system time of the ngspice run with other jobs on the machine's remaining cores, and the long runs shared the cores with up to ten other ngspice runs, so their times are upper bounds.
+The study gave the same figures at both commits (the corner rows were added at 3f0bf1d), and the core-seconds of its rows are from the first run; they varied by up to 30 % between the two with the load of the machine. Every run is on the design of commit 026cf03, whose cells and benches the runner's commits leave unchanged. The core-seconds are user plus system time of the ngspice run with other jobs on the machine's remaining cores, and the long runs shared the cores with up to ten other ngspice runs, so their times are upper bounds.
