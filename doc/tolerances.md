@@ -131,6 +131,8 @@ No abstol settles `reset` or `trim` inside the CI time, and no other option of t
 
 The runner `analysis/tolerance/run BENCH NAME [--corner C] [--options 'OPTIONS'] [--sed EXPR] [--mim-series OHMS]` copies the deck and cells that `signoff sim signoff/frontend.toml BENCH --corner C` wrote, replaces the options line, applies the edits, runs ngspice alone on one core of 2 to 7 and prints the bench's figures, the step and iteration counts and the core-seconds. It keeps a copy of each deck in `build/tolerance/decks`, because `signoff sim` keeps one corner of a bench at a time.
 
+Each ngspice run goes to one of the cores in `TOLERANCE_CORES` (2 to 7 unless set), which keeps cores 0 and 1 free for timing runs. The runner fails when the deck or its cells are missing, when the deck has no options line or more than one, when ngspice fails, and when the run prints no figure or one that is not a number. `make test-tolerance` (`tests/tolerance/run`, part of `make test`) runs it on a small floating node of merged MIM units (`tests/cases/tolerance_deck.sp`), checks that the copy of `cap_cmim` with 55 mOhm gives the kit's figure exactly, and runs each of those failures, in about 1 s.
+
 | Rows | Command | Commit |
 |---|---|---|
 | every run at 1 pA, every resistor-free run, the other settings, the held node and the corners | `analysis/tolerance/study` | 7159445, 3f0bf1d |
