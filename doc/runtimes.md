@@ -54,7 +54,7 @@ The analysis tests (`tests/analysis/run`, with four ideal ngspice conversions) t
 
 ## Tolerance study
 
-The runs of `doc/tolerances.md` were timed on the design of commit 026cf03 with `analysis/tolerance/run` (commits 077beab to 7159445), each ngspice run alone on one of cores 2 to 7 while other jobs ran on the remaining cores. The table gives the core-seconds of the ngspice run at typical. The runs at 0.1 pA and 0.01 pA shared the machine with up to ten other ngspice runs.
+The runs of `doc/tolerances.md` were timed on the design of commit 026cf03 with `analysis/tolerance/run` (commits 077beab to 3f0bf1d), each ngspice run on one thread, pinned to cores 2 to 7, while other jobs ran beside it. The table gives the core-seconds of the ngspice run at typical. The runs at 0.1 pA and 0.01 pA shared the machine with up to ten other ngspice runs.
 
 | Bench | Kit MIM, 1 pA | Kit MIM, 0.1 pA | Kit MIM, 0.01 pA | Without the MIM series resistor, 1 pA |
 |---|---|---|---|---|
@@ -62,4 +62,4 @@ The runs of `doc/tolerances.md` were timed on the design of commit 026cf03 with 
 | `reset` | 12.8 | 3545.0 | stopped at 3576.8, at 233 us of 780 us | 12.8 |
 | `trim` | 4.4 | 73.3 | 1913.6 | 4.5 |
 
-With the options lines of commit c75caaf (`integrate` and `reset` at 1 pA, `trim` at 0.1 pA, the settings that ran before), the whole sign-off (`signoff run signoff/frontend.toml`, pinned with `taskset -c 0,1`, from a built `build/`) took 201.5 s of wall time and 310.7 core-seconds, of which the spec group took 196 s. It runs six bench runs (`reset` and `trim` at three corners) and two planted faults. The `integrate` bench is not run by the sign-off, because no row uses its figure.
+With the options lines of commit c75caaf (`integrate` and `reset` at 1 pA, `trim` at 0.1 pA, the settings that ran before), the whole sign-off (`signoff run signoff/frontend.toml`, pinned with `taskset -c 0,1`, from a built `build/`) took 201.5 s of wall time and 310.7 core-seconds, of which the spec group took 196 s. It runs six bench runs (`reset` and `trim` at three corners) and two planted faults. The `integrate` bench is not run by the sign-off, because no row uses its figure. The runner's tests (`make test-tolerance`) took 1.2 s of wall time at commit a7faf5c.
