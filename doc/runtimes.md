@@ -54,7 +54,7 @@ The analysis tests (`tests/analysis/run`, with four ideal ngspice conversions) t
 
 ## Tolerance study
 
-The runs of `doc/tolerances.md` were timed on the design of commit 026cf03 with `analysis/tolerance/run` (commits 077beab to 3f0bf1d), each ngspice run on one thread, pinned to cores 2 to 7, while other jobs ran beside it. The table gives the core-seconds of the ngspice run at typical. The runs at 0.1 pA and 0.01 pA shared the machine with up to ten other ngspice runs.
+The runs of `doc/tolerances.md` were timed on the design of commit 026cf03 with `analysis/tolerance/run` (commits 077beab to 3f0bf1d), each ngspice run on one thread, pinned to cores 2 to 7, while other jobs ran beside it. The table gives the core-seconds of the ngspice run at typical. The runs at 0.1 pA and 0.01 pA shared the machine with up to ten other ngspice runs. The kit's `trim` at fast_hot at 0.01 pA took 2294.2 core-seconds.
 
 | Bench | Kit MIM, 1 pA | Kit MIM, 0.1 pA | Kit MIM, 0.01 pA | Without the MIM series resistor, 1 pA |
 |---|---|---|---|---|

@@ -102,16 +102,16 @@ With the kit's resistor the `integrator_ox` agreement moves by up to 0.56 % betw
 
 The resistor-free decks change the committed figures most where a leakage competes with the signal. At fast_hot the `integrator_ox` leakage of about 0.2 pA is 1 % of the 20 pA of the `trim` bench, and it shows in the agreement, which the kit's resistor hid as well. The agreement of `integrator_ox` rises with the number of deselected trim switches, from code 15 to code 0.
 
-| Figure, worst of the two channels | Corner | Kit MIM, committed options | No resistor, 1 pA | No resistor, 0.01 pA | No resistor, trap |
-|---|---|---|---|---|---|
-| `reset_leak` (pA) | typical | 0.0149 (ox) | 0.0045 (red) | 0.0045 (red) | 0.0045 (red) |
-| `reset_leak` (pA) | slow_cold | 0.0040 (red) | 0.0019 (ox) | | 0.0019 (ox) |
-| `reset_leak` (pA) | fast_hot | 0.582 (red), ox 0.0035 | 0.570 (red), ox 0.212 | | 0.570 (red), ox 0.212 |
-| `trim` agreement (%) | typical | 0.681 (ox, code 15) | 0.234 (red, code 15) | 0.234 (red, code 15) | 0.234 (red, code 15) |
-| `trim` agreement (%) | slow_cold | 0.206 (red, code 15) | 0.214 (red, code 15) | 0.214 (red, code 15) | 0.214 (red, code 15) |
-| `trim` agreement (%) | fast_hot | 0.809 (ox, code 0) | 1.375 (ox, code 0), missed | 1.375 (ox, code 0), missed | 1.375 (ox, code 0), missed |
+| Figure, worst of the two channels | Corner | Kit MIM, committed options | Kit MIM, 0.01 pA | No resistor, 1 pA | No resistor, 0.01 pA | No resistor, trap |
+|---|---|---|---|---|---|---|
+| `reset_leak` (pA) | typical | 0.0149 (ox) | | 0.0045 (red) | 0.0045 (red) | 0.0045 (red) |
+| `reset_leak` (pA) | slow_cold | 0.0040 (red) | | 0.0019 (ox) | | 0.0019 (ox) |
+| `reset_leak` (pA) | fast_hot | 0.582 (red), ox 0.0035 | | 0.570 (red), ox 0.212 | | 0.570 (red), ox 0.212 |
+| `trim` agreement (%) | typical | 0.681 (ox, code 15) | 0.235 (red, code 15) | 0.234 (red, code 15) | 0.234 (red, code 15) | 0.234 (red, code 15) |
+| `trim` agreement (%) | slow_cold | 0.206 (red, code 15) | | 0.214 (red, code 15) | 0.214 (red, code 15) | 0.214 (red, code 15) |
+| `trim` agreement (%) | fast_hot | 0.809 (ox, code 0) | 1.136 (ox, code 0), missed | 1.375 (ox, code 0), missed | 1.375 (ox, code 0), missed | 1.375 (ox, code 0), missed |
 
-At fast_hot the resistor-free `trim` deck gives 1.375 % (code 0), 1.033 % (code 7) and 0.903 % (code 15) for `integrator_ox`, so the `trim` row would be missed at fast_hot as well as `reset_leak`, and the leakage of `integrator_ox` (0.21 pA) would miss the 0.15 pA limit on its own. The committed column is from `signoff run signoff/frontend.toml` at commit c75caaf, the run timed in `doc/runtimes.md`.
+At fast_hot the resistor-free `trim` deck gives 1.375 % (code 0), 1.033 % (code 7) and 0.903 % (code 15) for `integrator_ox`, so the `trim` row would be missed at fast_hot as well as `reset_leak`. The kit's deck at 0.01 pA, which took 38 minutes, already misses it with 1.136 % (code 0), 0.815 % (code 7) and 0.648 % (code 15), on its way from the committed 0.809 %, 0.333 % and 0.286 % towards the resistor-free figures. The `trim` miss therefore does not rest on the resistor-free model. The leakage of `integrator_ox` (0.21 pA, and 0.16 pA on the held node) would miss the 0.15 pA limit on its own. The committed column is from `signoff run signoff/frontend.toml` at commit c75caaf, the run timed in `doc/runtimes.md`.
 
 The `reset` charge does not move with abstol, but it does move with the step at the release edge. At slow_cold the resistor-free deck gives -32.9 aC (`integrator_red`) at the deck's 10 ns step and -29.1 aC at a 1 ns maximum step, and trap gives -20.8 aC and -25.8 aC. The 10 ns step therefore leaves about 4 aC on the slow_cold charge, which is 3.5 % of the 0.11 fC limit and is set by the tran line, not by the options line.
 
@@ -143,5 +143,6 @@ Each ngspice run goes to one of the cores in `TOLERANCE_CORES` (2 to 7 unless se
 | `reset`, kit, 0.1 pA and 0.01 pA | `analysis/tolerance/run reset abstol13 --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-13'`, and `abstol14` with 1e-14 | 077beab |
 | `trim`, kit, 0.1 pA | `analysis/tolerance/run trim abstol13` (the deck's own options) | a1b2774 |
 | `trim`, kit, 0.01 pA | `analysis/tolerance/run trim abstol14 --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14'` | 077beab |
+| `trim`, fast_hot, kit, 0.01 pA | `analysis/tolerance/run trim abstol14 --corner fast_hot --options 'method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14'` | 3f0bf1d |
 
 The study gave the same figures at both commits (the corner rows were added at 3f0bf1d), and the core-seconds of its rows are from the first run; they varied by up to 30 % between the two with the load of the machine. Every run is on the design of commit 026cf03, whose cells and benches the runner's commits leave unchanged. The core-seconds are user plus system time of the ngspice run with other jobs on the machine's remaining cores, and the long runs shared the cores with up to ten other ngspice runs, so their times are upper bounds.
