@@ -87,7 +87,8 @@ C {lab_pin.sym} 0 630 0 1 {name=l59 sig_type=std_logic lab=0}
 C {code_shown.sym} -600 -300 0 0 {name=control only_toplevel=true value="
 .param vdd=3.3
 .param trel=1u
-.options method=gear reltol=1e-4 gmin=1e-15
+* abstol 1e-13 moves the swing by 0.3 mV, inside 2 % of 75 mV (doc/tolerances.md)
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12
 
 .control
 tran 100n 781u
