@@ -124,4 +124,4 @@ Merging the parallel MIM units was compared with the unmerged extraction of the 
 
 ### Limits of the figures
 
-The `trim` bench runs with a current tolerance of 0.1 pA (abstol 1e-13). At ngspice's default of 1 pA the 20 pA capacitance of `integrator_ox` moved by up to 0.5 % (typical 0.79 % against 0.68 %, fast_hot 0.52 % against 0.81 %), and on an earlier layout with 1.56 um units a code 15 figure at slow_cold moved from 1.43 % to 0.145 % between 1 pA and 0.01 pA. A run at 0.01 pA takes about half an hour for each code and has not been run on the committed layout. The `reset` and `integrate` benches still run at the default tolerance, and both items stand in `signoff/pending`. The reduction half of the fast_hot `reset` deck alone, with the well diode, gives `vc_red` 0.545 pA at the default tolerance and 0.543 pA at abstol 1e-14, against 0.550 pA from the electrode's source into the cell in both, so its error figure moves by 0.002 pA. The whole deck at abstol 1e-13 or 1e-14 had reached only 25 us after ten minutes.
+The figures of the `reset` and `trim` benches rest on the solver's round-off. `doc/tolerances.md` traces it to the kit's 55 mOhm MIM series resistors, which no abstol inside the CI time settles. With the resistors left out, `integrator_ox` leaks 0.21 pA at fast_hot instead of the 3.5 fA above, and its `trim` agreement at code 0 reads 1.375 % instead of 0.81 %. Both stand in `signoff/pending`. The reduction half of the fast_hot `reset` deck alone, with the well diode, gives `vc_red` 0.545 pA at the default tolerance and 0.543 pA at abstol 1e-14, against 0.550 pA from the electrode's source into the cell in both, so its error figure moves by 0.002 pA. The whole deck at abstol 1e-13 or 1e-14 had reached only 25 us after ten minutes.
