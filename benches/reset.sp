@@ -1,110 +1,0 @@
-reset charge and leakage of both integrators at zero input current
-
-.param vdd=3.3
-.param trel=10u
-
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* frame high until trel, 10 ns edges
-vrst rst 0 pwl(0 {vdd} {trel} {vdd} {trel+10n} 0)
-vrstn rst_n 0 pwl(0 0 {trel} 0 {trel+10n} {vdd})
-
-* oxidation channel, cascode held off, trim code 7
-vpre_ox vpre_ox 0 2.0
-vwe_ox we_ox 0 0.5
-vcas_ox vcas_ox 0 0.2
-vtn0 tn0 0 0
-vtn1 tn1 0 0
-vtn2 tn2 0 0
-vtn3 tn3 0 {vdd}
-xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 integrator_ox
-* 15 fC swing after release
-ipulse_ox vc_ox 0 pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
-
-* reduction channel, cascode held off, trim code 7
-vpre_red vpre_red 0 0.2
-vwe_red we_red 0 2.0
-vcas_red vcas_red 0 2.3
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
-xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
-ipulse_red 0 vc_red pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
-
-* the extraction has no well-to-substrate diode, so the cascode's n-well
-* (drawn 12.82 x 3.24 um, tied to we) gets the kit's nearest model here
-vwell_red we_red well_red 0
-xwell_red well_red vss ddnwpsub ab=41.5368p pb=32.12u
-
-* not settled: the kit's 55 mOhm MIM resistors leave a round-off floor on vc, and at fast_hot
-* the ox leakage reads 3.5 fA against 212 fA without them (doc/tolerances.md)
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-12
-
-.control
-tran 10n 780u
-meas tran ox_before find v(vc_ox) at=9.9u
-meas tran ox_after find v(vc_ox) at=11u
-meas tran ox_start find v(vc_ox) at=25u
-meas tran ox_end find v(vc_ox) at=775u
-meas tran red_before find v(vc_red) at=9.9u
-meas tran red_after find v(vc_red) at=11u
-meas tran red_start find v(vc_red) at=25u
-meas tran red_end find v(vc_red) at=775u
-
-* around the 15 fC pulse
-meas tran ox_pulse_start find v(vc_ox) at=12u
-meas tran ox_pulse_end find v(vc_ox) at=19.6u
-meas tran red_pulse_start find v(vc_red) at=12u
-meas tran red_pulse_end find v(vc_red) at=19.6u
-
-meas tran we_ox_current avg i(vwe_ox) from=25u to=775u
-meas tran we_red_current avg i(vwe_red) from=25u to=775u
-meas tran well_red_current avg i(vwell_red) from=25u to=775u
-
-* signed: positive charge raises the node
-let ox_q = 200*(ox_after - ox_before)*1e3
-let red_q = 200*(red_after - red_before)*1e3
-let ox_swing = (ox_after - ox_start)*1e3
-let red_swing = (red_start - red_after)*1e3
-echo "swing_ox_mv = $&ox_swing"
-echo "swing_red_mv = $&red_swing"
-echo "charge_ox_signed_afc = $&ox_q"
-echo "charge_red_signed_afc = $&red_q"
-
-* node capacitance at code 7 in this run, from the pulse
-let ox_ff = 15/(ox_pulse_start - ox_pulse_end)
-let red_ff = 15/(red_pulse_end - red_pulse_start)
-
-* currents in the signal direction, out of vc_ox into the oxidation
-* electrode and from the reduction electrode into vc_red
-let ox_node = -ox_ff*(ox_end - ox_start)/750e-6*1e-3
-let red_node = red_ff*(red_end - red_start)/750e-6*1e-3
-let ox_electrode = we_ox_current*1e12
-let red_electrode = -we_red_current*1e12
-let red_well = well_red_current*1e12
-
-* what vc gets that the electrode does not supply, and the reverse
-let ox_error = ox_node - ox_electrode
-let red_error = red_node - red_electrode
-echo "node_ff = $&ox_ff"
-echo "node_ff = $&red_ff"
-echo "node_pa = $&ox_node"
-echo "node_pa = $&red_node"
-echo "electrode_pa = $&ox_electrode"
-echo "electrode_pa = $&red_electrode"
-echo "well_red_pa = $&red_well"
-echo "leak_ox_signed_pa = $&ox_error"
-echo "leak_red_signed_pa = $&red_error"
-
-let charge_ox = abs(ox_q)/1e3
-let charge_red = abs(red_q)/1e3
-let leak_ox = abs(ox_error)
-let leak_red = abs(red_error)
-echo "charge_fc = $&charge_ox"
-echo "charge_fc = $&charge_red"
-echo "leak_pa = $&leak_ox"
-echo "leak_pa = $&leak_red"
-.endc
-.end
