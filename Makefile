@@ -6,7 +6,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis rings centroids shields crossings injection oneway sizing behavioural clean
+.PHONY: all layout netlist extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis test-trim-steps rings centroids shields crossings injection oneway sizing behavioural clean
 
 all: layout netlist signoff
 
@@ -52,7 +52,7 @@ $(VALUES):
 	@echo "no sign-off figures in $(VALUES); run make signoff first"
 	@exit 1
 
-test: test-rings test-merge test-centroid test-shield test-budget test-sizing test-analysis rings centroids shields
+test: test-rings test-merge test-centroid test-shield test-budget test-sizing test-analysis test-trim-steps rings centroids shields
 
 test-merge:
 	tests/merge_mim/run
@@ -84,6 +84,9 @@ test-shield:
 
 test-budget:
 	tests/budget/run
+
+test-trim-steps:
+	tests/trim_steps/run
 
 test-analysis:
 	tests/analysis/run

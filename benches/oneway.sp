@@ -23,8 +23,9 @@ vcas_ox vcas_ox 0 0
 vtn0 tn0 0 0
 vtn1 tn1 0 0
 vtn2 tn2 0 0
-vtn3 tn3 0 {vdd}
-xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 integrator_ox
+vtn3 tn3 0 0
+vtn4 tn4 0 {vdd}
+xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
 rs_ox we_ox dl_ox 1k
 cdl_ox dl_ox ref {cdl}
 ifar_ox dl_ox ref {ifar}
@@ -35,8 +36,9 @@ vcas_red vcas_red 0 {vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
 vt2 t2 0 {vdd}
-vt3 t3 0 0
-xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
+vt3 t3 0 {vdd}
+vt4 t4 0 0
+xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 t4 integrator_red
 rs_red we_red dl_red 1k
 cdl_red dl_red ref {cdl}
 ifar_red ref dl_red {ifar}

@@ -10,27 +10,29 @@ vss vss 0 0
 vrst rst 0 pwl(0 {vdd} {trel} {vdd} {trel+10n} 0)
 vrstn rst_n 0 pwl(0 0 {trel} 0 {trel+10n} {vdd})
 
-* oxidation channel, cascode held off, trim code 7
+* oxidation channel, cascode held off, trim code 15
 vpre_ox vpre_ox 0 2.0
 vwe_ox we_ox 0 0.5
 vcas_ox vcas_ox 0 0.2
 vtn0 tn0 0 0
 vtn1 tn1 0 0
 vtn2 tn2 0 0
-vtn3 tn3 0 {vdd}
-xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 integrator_ox
+vtn3 tn3 0 0
+vtn4 tn4 0 {vdd}
+xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
 * 15 fC swing after release
 ipulse_ox vc_ox 0 pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
 
-* reduction channel, cascode held off, trim code 7
+* reduction channel, cascode held off, trim code 15
 vpre_red vpre_red 0 0.2
 vwe_red we_red 0 2.0
 vcas_red vcas_red 0 2.3
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
 vt2 t2 0 {vdd}
-vt3 t3 0 0
-xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 integrator_red
+vt3 t3 0 {vdd}
+vt4 t4 0 0
+xred vss we_red vcas_red vc_red vpre_red rst rst_n t0 t1 t2 t3 t4 integrator_red
 ipulse_red 0 vc_red pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
 
 .options method=gear reltol=1e-4 gmin=1e-15

@@ -30,7 +30,7 @@ if {[catch {
     set port_y [expr {[lindex $inner 1] - 1.5}]
 
     # capacitor array above, trim switches right of it
-    lassign [integrator_capacitors $inner sg13_hv_pmos 1.0 1.0 nwell $port_y] caps switches
+    lassign [integrator_capacitors $inner sg13_hv_pmos 1.0 1.0 nwell $port_y {1.36 1.72 1.6 1.56 1.56}] caps switches
 
     guard_ring vss {*}$inner
 
@@ -62,7 +62,7 @@ if {[catch {
     port_label vpre m2 $source_x $source_y
     port_label rst {*}[dict get $ports rst]
     port_label rst_n {*}[dict get $ports rst_n]
-    foreach gate [dict get $switches gates] bit {0 1 2 3} {
+    foreach gate [dict get $switches gates] bit {0 1 2 3 4} {
         port_label trim_n$bit m2 {*}$gate
     }
 

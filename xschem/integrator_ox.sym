@@ -9,11 +9,11 @@ S {}
 F {}
 E {}
 L 4 -60 -130 60 -130 {}
-L 4 -60 130 60 130 {}
-L 4 -60 -130 -60 130 {}
-L 4 60 -130 60 130 {}
+L 4 -60 150 60 150 {}
+L 4 -60 -130 -60 150 {}
+L 4 60 -130 60 150 {}
 T {@symname} -55 -150 0 0 0.25 0.25 {}
-T {@name} -55 135 0 0 0.25 0.25 {}
+T {@name} -55 155 0 0 0.25 0.25 {}
 L 4 -80 -110 -60 -110 {}
 B 5 -82.5 -112.5 -77.5 -107.5 {name=vdd dir=inout}
 T {vdd} -55 -116 0 0 0.2 0.2 {}
@@ -50,3 +50,6 @@ T {trim_n2} -55 84 0 0 0.2 0.2 {}
 L 4 -80 110 -60 110 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=trim_n3 dir=inout}
 T {trim_n3} -55 104 0 0 0.2 0.2 {}
+L 4 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=trim_n4 dir=inout}
+T {trim_n4} -55 124 0 0 0.2 0.2 {}

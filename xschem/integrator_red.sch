@@ -41,94 +41,18 @@ C {lab_pin.sym} 420 -30 0 1 {name=p9 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 380 0 0 0 {name=p10 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 420 30 0 1 {name=p11 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 420 0 0 1 {name=p12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=Mt0
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 170 0 1 {name=p13 sig_type=std_logic lab=bp0}
-C {lab_pin.sym} -20 200 0 0 {name=p14 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 20 230 0 1 {name=p15 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} 20 200 0 1 {name=p16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=Mt1
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 170 0 1 {name=p17 sig_type=std_logic lab=bp1}
-C {lab_pin.sym} 180 200 0 0 {name=p18 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 220 230 0 1 {name=p19 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} 220 200 0 1 {name=p20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=Mt2
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 170 0 1 {name=p21 sig_type=std_logic lab=bp2}
-C {lab_pin.sym} 380 200 0 0 {name=p22 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 420 230 0 1 {name=p23 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} 420 200 0 1 {name=p24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=Mt3
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 170 0 1 {name=p25 sig_type=std_logic lab=bp3}
-C {lab_pin.sym} 580 200 0 0 {name=p26 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 620 230 0 1 {name=p27 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} 620 200 0 1 {name=p28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cbase
 model=cap_cmim
 w=1.6e-6
 l=1.6e-6
-m=36
+m=32
 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=p29 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 0 430 0 1 {name=p30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=Ct0
-model=cap_cmim
-w=1.6e-6
-l=1.6e-6
-m=1
-spiceprefix=X}
 C {lab_pin.sym} 150 370 0 1 {name=p31 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 150 430 0 1 {name=p32 sig_type=std_logic lab=bp0}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=Ct1
-model=cap_cmim
-w=1.6e-6
-l=1.6e-6
-m=2
-spiceprefix=X}
 C {lab_pin.sym} 300 370 0 1 {name=p33 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 300 430 0 1 {name=p34 sig_type=std_logic lab=bp1}
-C {sg13g2_pr/cap_cmim.sym} 450 400 0 0 {name=Ct2
-model=cap_cmim
-w=1.6e-6
-l=1.6e-6
-m=4
-spiceprefix=X}
 C {lab_pin.sym} 450 370 0 1 {name=p35 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 450 430 0 1 {name=p36 sig_type=std_logic lab=bp2}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=Ct3
-model=cap_cmim
-w=1.6e-6
-l=1.6e-6
-m=8
-spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=p37 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 600 430 0 1 {name=p38 sig_type=std_logic lab=bp3}
 C {sg13g2_pr/cap_cmim.sym} 750 400 0 0 {name=Cdum
 model=cap_cmim
 w=1.6e-6
@@ -144,7 +68,108 @@ C {iopin.sym} -400 120 0 0 {name=p103 lab=vc}
 C {iopin.sym} -400 160 0 0 {name=p104 lab=vpre}
 C {iopin.sym} -400 200 0 0 {name=p105 lab=rst}
 C {iopin.sym} -400 240 0 0 {name=p106 lab=rst_n}
-C {iopin.sym} -400 280 0 0 {name=p107 lab=trim0}
-C {iopin.sym} -400 320 0 0 {name=p108 lab=trim1}
-C {iopin.sym} -400 360 0 0 {name=p109 lab=trim2}
-C {iopin.sym} -400 400 0 0 {name=p110 lab=trim3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=Mt0
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 1 {name=pt0d sig_type=std_logic lab=bp0}
+C {lab_pin.sym} -20 200 0 0 {name=pt0g sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 20 230 0 1 {name=pt0s sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 20 200 0 1 {name=pt0b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 150 600 0 0 {name=Ct0
+model=cap_cmim
+w=1.36e-6
+l=1.36e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 150 570 0 1 {name=pc0t sig_type=std_logic lab=vc}
+C {lab_pin.sym} 150 630 0 1 {name=pc0b sig_type=std_logic lab=bp0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=Mt1
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=pt1d sig_type=std_logic lab=bp1}
+C {lab_pin.sym} 180 200 0 0 {name=pt1g sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 220 230 0 1 {name=pt1s sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 220 200 0 1 {name=pt1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 270 600 0 0 {name=Ct1
+model=cap_cmim
+w=1.72e-6
+l=1.72e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 270 570 0 1 {name=pc1t sig_type=std_logic lab=vc}
+C {lab_pin.sym} 270 630 0 1 {name=pc1b sig_type=std_logic lab=bp1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=Mt2
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 170 0 1 {name=pt2d sig_type=std_logic lab=bp2}
+C {lab_pin.sym} 380 200 0 0 {name=pt2g sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 420 230 0 1 {name=pt2s sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 420 200 0 1 {name=pt2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 390 600 0 0 {name=Ct2
+model=cap_cmim
+w=1.6e-6
+l=1.6e-6
+m=2
+spiceprefix=X}
+C {lab_pin.sym} 390 570 0 1 {name=pc2t sig_type=std_logic lab=vc}
+C {lab_pin.sym} 390 630 0 1 {name=pc2b sig_type=std_logic lab=bp2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=Mt3
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 170 0 1 {name=pt3d sig_type=std_logic lab=bp3}
+C {lab_pin.sym} 580 200 0 0 {name=pt3g sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 620 230 0 1 {name=pt3s sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 620 200 0 1 {name=pt3b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 510 600 0 0 {name=Ct3
+model=cap_cmim
+w=1.56e-6
+l=1.56e-6
+m=4
+spiceprefix=X}
+C {lab_pin.sym} 510 570 0 1 {name=pc3t sig_type=std_logic lab=vc}
+C {lab_pin.sym} 510 630 0 1 {name=pc3b sig_type=std_logic lab=bp3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Mt4
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 170 0 1 {name=pt4d sig_type=std_logic lab=bp4}
+C {lab_pin.sym} 780 200 0 0 {name=pt4g sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 820 230 0 1 {name=pt4s sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 820 200 0 1 {name=pt4b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 630 600 0 0 {name=Ct4
+model=cap_cmim
+w=1.56e-6
+l=1.56e-6
+m=8
+spiceprefix=X}
+C {lab_pin.sym} 630 570 0 1 {name=pc4t sig_type=std_logic lab=vc}
+C {lab_pin.sym} 630 630 0 1 {name=pc4b sig_type=std_logic lab=bp4}
+C {iopin.sym} -400 280 0 0 {name=p120 lab=trim0}
+C {iopin.sym} -400 320 0 0 {name=p121 lab=trim1}
+C {iopin.sym} -400 360 0 0 {name=p122 lab=trim2}
+C {iopin.sym} -400 400 0 0 {name=p123 lab=trim3}
+C {iopin.sym} -400 440 0 0 {name=p124 lab=trim4}

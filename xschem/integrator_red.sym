@@ -9,11 +9,11 @@ S {}
 F {}
 E {}
 L 4 -60 -120 60 -120 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -120 -60 120 {}
-L 4 60 -120 60 120 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -120 -60 140 {}
+L 4 60 -120 60 140 {}
 T {@symname} -55 -140 0 0 0.25 0.25 {}
-T {@name} -55 125 0 0 0.25 0.25 {}
+T {@name} -55 145 0 0 0.25 0.25 {}
 L 4 -80 -100 -60 -100 {}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=vss dir=inout}
 T {vss} -55 -106 0 0 0.2 0.2 {}
@@ -47,3 +47,6 @@ T {trim2} -55 74 0 0 0.2 0.2 {}
 L 4 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=trim3 dir=inout}
 T {trim3} -55 94 0 0 0.2 0.2 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=trim4 dir=inout}
+T {trim4} -55 114 0 0 0.2 0.2 {}

@@ -12,6 +12,10 @@ namespace eval cap_array {
 
     # the generator's own inset of the top plate contact
     variable contact_inset 0.2
+
+    # cap_cmim cells made so far, by size
+    variable units
+    array set units {}
 }
 
 # geometry of a unit of the given size: plate, pitch, top contact inset and tap via
@@ -38,6 +42,29 @@ proc cap_array::geometry {size} {
     set via_x [expr {($size + $plate) / 4.0}]
     return [dict create plate $plate pitch $pitch inset [snap $inset] via_x [snap $via_x] \
         strap $top_width]
+}
+
+# a cap_cmim cell of the given size, checked against its geometry
+proc cap_array::unit {size} {
+    variable units
+    if {[info exists units($size)]} {
+        return $units($size)
+    }
+    set geometry [geometry $size]
+    set plate [dict get $geometry plate]
+    set unit [magic::gencell_makecell sg13g2::cap_cmim w $size l $size wmin $size lmin $size \
+        cap_surround [dict get $geometry inset]]
+    set parameters [cellname list property $unit parameters]
+    if {[dict get $parameters w] != $size || [dict get $parameters l] != $size} {
+        error "cap_cmim unit came out [dict get $parameters w] x [dict get $parameters l]"
+    }
+    lassign [cellname list property $unit FIXED_BBOX] unit_left unit_bottom unit_right unit_top
+    set unit_plate [expr {$unit_right - $unit_left}]
+    if {abs($unit_plate - $plate) > 0.001} {
+        error "cap_cmim unit plate is $unit_plate um, not $plate um"
+    }
+    set units($size) $unit
+    return $unit
 }
 
 # interior columns and rows for count units: least waste, then most square
@@ -118,17 +145,7 @@ proc cap_array {args} {
     set top [expr {$bottom + ($rows + 2) * $pitch}]
 
     # units
-    set unit [magic::gencell_makecell sg13g2::cap_cmim w $size l $size wmin $size lmin $size \
-        cap_surround $inset]
-    set parameters [cellname list property $unit parameters]
-    if {[dict get $parameters w] != $size || [dict get $parameters l] != $size} {
-        error "cap_cmim unit came out [dict get $parameters w] x [dict get $parameters l]"
-    }
-    lassign [cellname list property $unit FIXED_BBOX] unit_left unit_bottom unit_right unit_top
-    set unit_plate [expr {$unit_right - $unit_left}]
-    if {abs($unit_plate - $plate) > 0.001} {
-        error "cap_cmim unit plate is $unit_plate um, not $plate um"
-    }
+    set unit [cap_array::unit $size]
     set sites {}
     dict for {site role} $roles {
         if {$role ne "exit"} {
@@ -200,7 +217,7 @@ proc cap_array {args} {
         box [list $left $bottom $right $top] \
         vc [list $x($exit) $y(0)] \
         net_label [list [expr {$x(0) + $half}] $y(0)] \
-        dummies $dummies roles $roles unit $unit geometry $geometry \
+        dummies $dummies roles $roles unit $unit size $size geometry $geometry \
         rows_y $rows_y middle $middle strap_end [expr {$x($far) + $hstrap}] \
         plate_end [expr {$x($far) + $plate / 2.0}]]
 }
@@ -247,41 +264,57 @@ proc cap_array::bridge {sites xs ys pitch plate} {
     }
 }
 
-# trim_array CAPS trims {1 2 4 8} taps {{x y} ...} depth D
+# trim_array CAPS trims {1 2 4 8} sizes {S ...} taps {{x y} ...} depth D
 #
 # Trim units right of the array of cap_array (CAPS is what it returned).  Each
 # group stands in its own columns straight above its tap point, at most D units
 # high, its plates bridged into one metal5 sheet that touches no vss metal.  A
 # metal3 tap drops from the sheet's lowest plate to the tap point, clear of the
-# array.  The column straps meet the middle row's strap of the array.
+# array.  The column straps meet the middle row's strap of the array.  Each
+# group has its own unit size (the array's by default) on the array's pitch.
 proc trim_array {caps args} {
-    set options [dict merge [list trims {1 2 4 8} taps {} depth 4] $args]
+    set options [dict merge [list trims {1 2 4 8} sizes {} taps {} depth 4] $args]
     dict with options {}
-    dict with caps geometry {}
     if {[llength $taps] != [llength $trims]} {
         error "trim_array needs one tap point for each of the [llength $trims] trim bits"
     }
+    if {$sizes eq ""} {
+        set sizes [lrepeat [llength $trims] [dict get $caps size]]
+    }
+    if {[llength $sizes] != [llength $trims]} {
+        error "trim_array needs one unit size for each of the [llength $trims] trim bits"
+    }
+    set pitch [dict get $caps geometry pitch]
+    set strap [dict get $caps geometry strap]
     set rows_y [dict get $caps rows_y]
     set middle_y [lindex $rows_y [dict get $caps middle]]
     set strap_end [dict get $caps strap_end]
     set hstrap [expr {$strap / 2.0}]
-    set hplate [expr {$plate / 2.0}]
     set ys {}
     for {set j 0} {$j < [llength $rows_y]} {incr j} {
         lappend ys $j [lindex $rows_y $j]
     }
 
-    set previous [dict get $caps plate_end]
+    # centre of the column on the left, which a column strap must clear by a pitch
+    set previous [expr {[dict get $caps plate_end] - [dict get $caps geometry plate] / 2.0}]
     set last_x 0
     set bit 0
-    foreach count $trims tap $taps {
+    foreach count $trims size $sizes tap $taps {
         lassign $tap tap_x tap_y
+        set geometry [cap_array::geometry $size]
+        if {abs([dict get $geometry pitch] - $pitch) > 0.001} {
+            error "trim bit $bit units of $size um need a [dict get $geometry pitch] um pitch, not the array's $pitch um"
+        }
+        set plate [dict get $geometry plate]
+        set via_x [dict get $geometry via_x]
+        set hplate [expr {$plate / 2.0}]
+        set unit [cap_array::unit $size]
         set columns [expr {($count + $depth - 1) / $depth}]
         set rows [expr {($count + $columns - 1) / $columns}]
         if {$rows + 1 >= [llength $rows_y]} {
             error "trim bit $bit is taller than the array"
         }
-        if {$tap_x - $hplate - $previous < $pitch - $plate} {
+        if {$tap_x - $previous < $pitch - 0.001} {
             error "trim bit $bit overlaps its left neighbour"
         }
 
@@ -295,7 +328,7 @@ proc trim_array {caps args} {
             lappend sites [list $i $j]
             lappend centres [list $x($i) [lindex $rows_y $j]]
         }
-        cap_array::place [dict get $caps unit] $plate $centres
+        cap_array::place $unit $plate $centres
         cap_array::bridge $sites [array get x] $ys $pitch $plate
 
         # tap below the lowest plate, outside its MIM
@@ -309,7 +342,7 @@ proc trim_array {caps args} {
             rect m6 [expr {$x($i) - $hstrap}] [expr {[lindex $rows_y 1] - $hstrap}] \
                 [expr {$x($i) + $hstrap}] [expr {$high + $hstrap}]
         }
-        set previous [expr {$x([expr {$columns - 1}]) + $hplate}]
+        set previous $x([expr {$columns - 1}])
         set last_x $x([expr {$columns - 1}])
         array unset x
         incr bit

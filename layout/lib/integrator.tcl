@@ -1,14 +1,15 @@
-# integrator_capacitors INNER DEVICE W L BODY PORT_Y: the MIM array above the
-# ring, its vc exit over the dummy, and the trim switches right of the array,
-# each below its own trim group; returns {caps switches}
-proc integrator_capacitors {inner device w l body port_y} {
+# integrator_capacitors INNER DEVICE W L BODY PORT_Y SIZES: the MIM array
+# above the ring, its vc exit over the dummy, and the trim switches right of
+# the array, each below its own trim group of units of SIZES um; returns
+# {caps switches}
+proc integrator_capacitors {inner device w l body port_y sizes} {
     set exit_x [expr {([lindex [pin mdum D] 0] + [lindex [pin mdum S] 0]) / 2.0}]
-    set caps [cap_array base 36 size 1.6 exit_x $exit_x bottom [expr {[lindex $inner 3] - 0.6}]]
+    set caps [cap_array base 32 size 1.6 exit_x $exit_x bottom [expr {[lindex $inner 3] - 0.6}]]
 
     set group_pitch [expr {[dict get $caps geometry pitch] + 1.0}]
-    set switches [trim_switches $device $w $l 4 [expr {[lindex [dict get $caps box] 2] + 1.5}] 0.3 \
+    set switches [trim_switches $device $w $l 5 [expr {[lindex [dict get $caps box] 2] + 1.5}] 0.3 \
         $body $port_y $group_pitch]
-    trim_array $caps trims {1 2 4 8} taps [dict get $switches drains]
+    trim_array $caps trims {1 1 2 4 8} sizes $sizes taps [dict get $switches drains]
     return [list $caps $switches]
 }
 
