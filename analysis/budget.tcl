@@ -137,7 +137,7 @@ proc budget::terms_20p {values corner} {
         [list "leakage" "reset_leak, worse channel" [format "%.4g pA" $leak] \
             [expr {100.0 * $leak / $current_20p}]] \
         [list "wake-up charge" $plan "0.11 fC" 0.75] \
-        [list "trim step" "trim_step, half the mean" [format "%.4g %%" $step] \
+        [list "trim step" "trim_step, half the largest" [format "%.4g %%" $step] \
             [expr {$step / 2.0}]] \
         [list "calibration quantisation" $plan "20 nA on about 80 ns" 0.8] \
         [list "cascode output conductance" $plan "over a 75 mV swing" 0.5]]
@@ -163,7 +163,7 @@ proc budget::terms_600n {values corner} {
         [list "leakage" "reset_leak, worse channel" [format "%.4g pA" $leak] \
             [expr {100.0 * $leak / $current_600n}]] \
         [list "wake-up charge" $plan "0.11 fC of 200 fC" [expr {100.0 * $wakeup_fc / $charge_600n}]] \
-        [list "trim step" "trim_step, half the mean" [format "%.4g %%" $step] \
+        [list "trim step" "trim_step, half the largest" [format "%.4g %%" $step] \
             [expr {$step / 2.0}]] \
         [list "calibration quantisation" $plan "20 nA on about 80 ns" 0.8] \
         [list "cascode output conductance" $plan "over a 1 V swing" 1.0]]

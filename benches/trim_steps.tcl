@@ -47,7 +47,7 @@ proc trim_steps::read_capacitances {path} {
     return $found
 }
 
-# largest adjacent step of one channel in % of its code 7 capacitance, as
+# largest adjacent step of one channel in % of its code 15 capacitance, as
 # {percent from to}; a falling step counts by its size
 proc trim_steps::largest {name capacitances} {
     variable top

@@ -30,7 +30,7 @@ if {[catch {
     set port_y [expr {[lindex $inner 1] - 1.5}]
 
     # capacitor array above, trim switches right of it
-    lassign [integrator_capacitors $inner sg13_hv_pmos 1.0 1.0 nwell $port_y {1.36 1.72 1.6 1.56 1.56}] caps switches
+    lassign [integrator_capacitors $inner sg13_hv_pmos 1.0 1.0 nwell $port_y] caps switches
 
     guard_ring vss {*}$inner
 

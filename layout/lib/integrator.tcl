@@ -1,8 +1,12 @@
-# integrator_capacitors INNER DEVICE W L BODY PORT_Y SIZES: the MIM array
-# above the ring, its vc exit over the dummy, and the trim switches right of
-# the array, each below its own trim group of units of SIZES um; returns
-# {caps switches}
-proc integrator_capacitors {inner device w l body port_y sizes} {
+# integrator_capacitors INNER DEVICE W L BODY PORT_Y: the MIM array above the
+# ring, its vc exit over the dummy, and the trim switches right of the array,
+# each below its own trim group; returns {caps switches}
+#
+# Bit 0 is one small unit of about half the weight of bit 1, so that each
+# step of the four binary groups is split in two.  The unit of bit 1 is larger
+# than the others, because its tap and switch take a larger share of it.
+proc integrator_capacitors {inner device w l body port_y} {
+    set sizes {1.36 1.72 1.6 1.56 1.56}
     set exit_x [expr {([lindex [pin mdum D] 0] + [lindex [pin mdum S] 0]) / 2.0}]
     set caps [cap_array base 32 size 1.6 exit_x $exit_x bottom [expr {[lindex $inner 3] - 0.6}]]
 
