@@ -3,12 +3,12 @@ source [file join [file dirname [file normalize [info script]]] ramps.tcl]
 
 set nominal_capacitance 200e-15
 set calibration_current 20e-9
-set trim_top 15
-set trim_middle 7
+set trim_top 31
+set trim_middle 15
 
-# trim_span at typical in doc/integrators.md, 28.9 % of the code 7
-# capacitance over 15 steps
-set trim_step [expr {0.289 / 15}]
+# trim_span at typical in doc/integrators.md, 29.2 % of the code 15
+# capacitance over 31 steps
+set trim_step [expr {0.292 / 31}]
 
 # distance from the capacitor's start level to the ramp, positive while the
 # ramp has not reached the start level
@@ -48,7 +48,7 @@ proc calibrated_capacitance {name t} {
     return [expr {$calibration_current * $t / $distance}]
 }
 
-# The capacitance is taken as linear in the code, C(n) = C7 (1 + step (n - 7)).
+# The capacitance is taken as linear in the code, C(n) = C15 (1 + step (n - 15)).
 # A code outside 0 to 15 is clamped to the nearer end and reported, so that
 # the measurement still runs and its error row fails as a figure.
 proc trim_code {capacitance code {step {}}} {

@@ -150,7 +150,7 @@ proc midpoint_error {name points} {
     return $worst
 }
 
-# part whose capacitance is middle at code 7, calibrated at another code
+# part whose capacitance is middle at code 15, calibrated at another code
 proc trim_part {name middle code} {
     global calibration_current trim_step trim_middle
     set capacitance [expr {$middle * (1 + $trim_step * ($code - $trim_middle))}]
@@ -158,7 +158,7 @@ proc trim_part {name middle code} {
     return [trim_code [calibrated_capacitance $name $t] $code]
 }
 
-# capacitance at code 7 for which 200 fF needs the given code
+# capacitance at code 15 for which 200 fF needs the given code
 proc middle_for {wanted} {
     global nominal_capacitance trim_step trim_middle
     return [expr {$nominal_capacitance / (1 + $trim_step * ($wanted - $trim_middle))}]
@@ -406,46 +406,46 @@ refused recover_unknown "unknown ramp 'blue'*" {recovered_current blue 1e-6}
 
 # trim code
 check trim_nominal {
-    set result [trim_part ox 200e-15 7]
-    if {[dict get $result code] != 7 || [dict get $result clamped]} {
+    set result [trim_part ox 200e-15 15]
+    if {[dict get $result code] != 15 || [dict get $result clamped]} {
         error "code [dict get $result code]"
     }
-    format "200 fF at code 7 keeps code 7"
+    format "200 fF at code 15 keeps code 15"
 }
 check trim_above_then_below {
-    set above [trim_part ox 210e-15 7]
-    set below [trim_part ox 190e-15 7]
-    if {[dict get $above code] != 5 || [dict get $below code] != 10} {
-        error "codes [dict get $above code] and [dict get $below code], expected 5 and 10"
+    set above [trim_part ox 210e-15 15]
+    set below [trim_part ox 190e-15 15]
+    if {[dict get $above code] != 10 || [dict get $below code] != 21} {
+        error "codes [dict get $above code] and [dict get $below code], expected 10 and 21"
     }
-    format "210 fF gives code 5, 190 fF code 10"
+    format "210 fF gives code 10, 190 fF code 21"
 }
 check trim_below_then_above {
-    set below [trim_part red 190e-15 7]
-    set above [trim_part red 210e-15 7]
-    if {[dict get $above code] != 5 || [dict get $below code] != 10} {
-        error "codes [dict get $above code] and [dict get $below code], expected 5 and 10"
+    set below [trim_part red 190e-15 15]
+    set above [trim_part red 210e-15 15]
+    if {[dict get $above code] != 10 || [dict get $below code] != 21} {
+        error "codes [dict get $above code] and [dict get $below code], expected 10 and 21"
     }
-    format "190 fF gives code 10, 210 fF code 5"
+    format "190 fF gives code 21, 210 fF code 10"
 }
 check trim_calibration_code {
     set codes {}
-    foreach code {0 3 12 15} {
+    foreach code {0 7 24 31} {
         lappend codes [dict get [trim_part ox 205e-15 $code] code]
     }
     if {[llength [lsort -unique $codes]] != 1} {
-        error "a 205 fF part calibrated at codes 0, 3, 12 and 15 gives $codes"
+        error "a 205 fF part calibrated at codes 0, 7, 24 and 31 gives $codes"
     }
-    format "a 205 fF part gives code %d from calibrations at codes 0, 3, 12 and 15" [lindex $codes 0]
+    format "a 205 fF part gives code %d from calibrations at codes 0, 7, 24 and 31" [lindex $codes 0]
 }
 foreach {name wanted code clamped} {
     trim_inside_low -0.4 0 0
     trim_past_low -0.6 0 1
-    trim_inside_high 15.4 15 0
-    trim_past_high 15.6 15 1
+    trim_inside_high 31.4 31 0
+    trim_past_high 31.6 31 1
 } {
     check $name {
-        set result [trim_part ox [middle_for $wanted] 7]
+        set result [trim_part ox [middle_for $wanted] 15]
         near [dict get $result wanted] $wanted 1e-6 "wanted code"
         if {[dict get $result code] != $code || [dict get $result clamped] != $clamped} {
             error "code [dict get $result code], clamped [dict get $result clamped]"
@@ -456,10 +456,10 @@ foreach {name wanted code clamped} {
 }
 refused trim_zero_time "calibration time must be above zero" {calibrated_capacitance ox 0}
 refused trim_late_time "calibration decided at 770.000 us, after*" {calibrated_capacitance ox 770e-6}
-refused trim_code_high "trim code '16'*" {trim_code 200e-15 16}
-refused trim_code_garbled "trim code '7a'*" {trim_code 200e-15 7a}
-refused trim_step_zero "trim step 0*" {trim_code 200e-15 7 0}
-refused trim_step_large "trim step 0.15*" {trim_code 200e-15 7 0.15}
+refused trim_code_high "trim code '32'*" {trim_code 200e-15 32}
+refused trim_code_garbled "trim code '15a'*" {trim_code 200e-15 15a}
+refused trim_step_zero "trim step 0*" {trim_code 200e-15 15 0}
+refused trim_step_large "trim step 0.07*" {trim_code 200e-15 15 0.07}
 
 # numbers
 check number_forms {
