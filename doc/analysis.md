@@ -95,24 +95,24 @@ Vref(t) is the whole ramp of the table above, straight part included. The two fo
 
 ## Trim code
 
-One conversion of a 20 nA calibration current at the present code gives the node capacitance, C = 20 nA t / (2.0 - Vref(t)) for the oxidation channel and C = 20 nA t / (Vref(t) - 0.2) for the reduction channel. The capacitance is taken as linear in the code, C(n) = C7 (1 + s (n - 7)), where s is the step per code as a share of the capacitance at code 7. The code for 200 fF is C7 found from the calibration, then n = 7 + (200 fF / C7 - 1) / s, rounded to the nearest whole code.
+One conversion of a 20 nA calibration current at the present code gives the node capacitance, C = 20 nA t / (2.0 - Vref(t)) for the oxidation channel and C = 20 nA t / (Vref(t) - 0.2) for the reduction channel. The capacitance is taken as linear in the code, C(n) = C15 (1 + s (n - 15)), where s is the step per code as a share of the capacitance at code 15. The code for 200 fF is C15 found from the calibration, then n = 15 + (200 fF / C15 - 1) / s, rounded to the nearest whole code.
 
-The default step is 28.9 % / 15 = 1.927 %, the `trim_span` at typical in the figures of `doc/integrators.md` (the `trim` bench at commit 856b6fc, the worse of the two channels). STEP_PCT replaces it, in percent, and must lie above 0 and below 100/7 %. The calibration code must be a whole number from 0 to 15. A calibration decided after the ramp has passed the start level is refused, because it holds no capacitance.
+The default step is 29.2 % / 31 = 0.942 %, the `trim_span` at typical in the figures of `doc/integrators.md` (the `trim` bench at commit c6770f2, the worse of the two channels). STEP_PCT replaces it, in percent, and must lie above 0 and below 100/15 %. The calibration code must be a whole number from 0 to 31. A calibration decided after the ramp has passed the start level is refused, because it holds no capacitance.
 
-A code for 200 fF outside 0 to 15 (below -0.5 or above 15.5 before rounding) is clamped to the nearer end. The command then prints `clamped`, the code that 200 fF would need and the capacitance left at the clamped code, and exits with status 0. The measurement therefore still runs, and a part beyond the trim range, such as the planted fault with half the capacitor units, fails the error row with a figure.
+A code for 200 fF outside 0 to 31 (below -0.5 or above 31.5 before rounding) is clamped to the nearer end. The command then prints `clamped`, the code that 200 fF would need and the capacitance left at the clamped code, and exits with status 0. The measurement therefore still runs, and a part beyond the trim range, such as the planted fault with half the capacitor units, fails the error row with a figure.
 
-The trim cases of `tests/analysis/run` at commit 085b5e7 give these codes with the default step.
+The trim cases of `tests/analysis/run` at commit d2e5940 give these codes with the default step.
 
 | Case | Code |
 |---|---|
-| 200 fF at code 7 | 7 |
-| 210 fF at code 7 | 5 |
-| 190 fF at code 7 | 10 |
-| 205 fF at code 7, calibrated at code 0, 3, 12 or 15 | 6 from each |
+| 200 fF at code 15 | 15 |
+| 210 fF at code 15 | 10 |
+| 190 fF at code 15 | 21 |
+| 205 fF at code 15, calibrated at code 0, 7, 24 or 31 | 12 from each |
 | 200 fF needs -0.4 | 0 |
 | 200 fF needs -0.6 | 0, clamped |
-| 200 fF needs 15.4 | 15 |
-| 200 fF needs 15.6 | 15, clamped |
+| 200 fF needs 31.4 | 31 |
+| 200 fF needs 31.6 | 31, clamped |
 
 The calibration decides up to one 80 ns period late, so its capacitance reads up to 0.8 % high, and that error is carried into the code.
 

@@ -76,27 +76,27 @@ Each term of the plan is converted to error at 20 pA, where the swing is 75 mV a
 
 The trim terms are capacitance errors and apply at every current, so the 600 nA sum holds them as well. Both sums are held to 7.8 %. The noise error of one conversion is printed beside the 20 pA sum and never in it, because sign-off judges noiseless transients. It reads "not computed: needs the OTA" until the OTA and the noise bench exist.
 
-`trim_step` is the mean step (the span over 15 codes), not the largest, so the trim term is half the mean step. The largest step is not measured yet.
+`trim_step` is the largest step between adjacent codes at 20 nA, over all 32 codes of the five-bit trim, so the trim term is half the largest step. Before commit c6770f2 the row held the mean step (the span over 15 codes), and the budget tables below that predate it were computed from the mean.
 
 ## Budget per corner
 
-From `signoff run signoff/frontend.toml` on the design of commit d828543 and `tclsh analysis/budget.tcl --listed fast_hot` at commit 6035d1b. Each measured entry is the worse of the two channels, with its figure in parentheses.
+From `signoff run signoff/frontend.toml` on the design of commit c6770f2 and `tclsh analysis/budget.tcl --listed fast_hot` at commit 50f8b89, whose extracted netlists are the same. Each measured entry is the worse of the two channels, with its figure in parentheses.
 
 | Term | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Clock quantisation | 1.000 % | 1.000 % | 1.000 % |
 | Comparator offset | 1.500 % | 1.500 % | 1.500 % |
 | Net kickback | 0.750 % | 0.750 % | 0.750 % |
-| Reset charge | 0.210 % (0.0315 fC) | 0.219 % (0.0329 fC) | 0.358 % (0.0537 fC) |
-| Leakage | 0.075 % (0.0149 pA) | 0.020 % (0.0040 pA) | 2.909 % (0.582 pA) |
+| Reset charge | 0.227 % (0.0340 fC) | 0.140 % (0.0210 fC) | 0.357 % (0.0536 fC) |
+| Leakage | 0.027 % (0.0053 pA) | 0.002 % (0.0004 pA) | 2.945 % (0.589 pA) |
 | Wake-up charge | 0.750 % | 0.750 % | 0.750 % |
-| Trim step | 0.972 % (1.944 %) | 0.985 % (1.970 %) | 0.956 % (1.913 %) |
+| Trim step | 0.628 % (1.256 %) | 0.598 % (1.195 %) | 0.659 % (1.318 %) |
 | Calibration quantisation | 0.800 % | 0.800 % | 0.800 % |
 | Cascode output conductance | 0.500 % | 0.500 % | 0.500 % |
-| Sum at 20 pA | 6.557 % | 6.524 % | 9.523 %, over |
-| Sum at 600 nA | 6.008 % | 6.021 % | 6.003 % |
+| Sum at 20 pA | 6.181 % | 6.040 % | 9.261 %, over |
+| Sum at 600 nA | 5.665 % | 5.628 % | 5.706 % |
 
-fast_hot misses the budget by 1.72 %. The excess is the leakage of `integrator_red`, 2.909 % against the plan's 0.75 % (the `reset_leak` row, described in `doc/integrators.md`). The `trim` row, which compares the capacitance at 20 nA and at 20 pA, reads up to 0.81 % at fast_hot. A code set at 20 nA carries that difference into a 20 pA reading, and no term of the plan holds it.
+fast_hot misses the budget by 1.46 %. The excess is the leakage of `integrator_red`, 2.945 % against the plan's 0.75 % (the `reset_leak` row, described in `doc/integrators.md`). The `trim` row, which compares the capacitance at 20 nA and at 20 pA, reads up to 1.34 % at fast_hot. A code set at 20 nA carries that difference into a 20 pA reading, and no term of the plan holds it.
 
 ## Running the budget
 
