@@ -28,7 +28,7 @@ The reset phases need edges of about 10 ns, because the dummies are sized for th
 | MIM array | 1.6 x 1.6 um cap_cmim units: 32 base units in an 8 x 4 array inside a ring of 26 dummies | the same |
 | Trim groups | bit 0: one 1.36 um unit, bit 1: one 1.72 um unit, bit 2: two 1.6 um units, bit 3: four 1.56 um units, bit 4: eight 1.56 um units, each group in its own columns beside the array | the same |
 
-A selected trim group has its bottom plates held at `vpre` and adds its full value to `vc`. A deselected group's bottom plate floats and follows `vc`. Its switch stays off over the whole swing, because in `integrator_ox` the pmos gate sits at `vdd` with both junctions reverse biased, and in `integrator_red` the nmos gate sits 0.2 V below its source. A floating plate still leaves `Cu Cp / (Cu + Cp)` on the node, where `Cp` is the plate's capacitance to everything but `vc`. Each trim group's bottom plates are therefore one metal5 sheet of their own, clear of the `vss` sheet of the base and dummy units, with a short metal3 tap straight down to the switch. That brought the `Cp` of the 8-unit group from 22 fF to 2.4 fF. From the extraction of `integrator_ox`, a deselected group now leaves 6.5 % of its value on the node (8 units) to 22 % (1 unit, whose tap and switch weigh most), where the 8-unit group left 42 % before. The trim units have no dummies beside them and are not interleaved with the base units, which matters little because the trim is set at test.
+A selected trim group has its bottom plates held at `vpre` and adds its full value to `vc`. A deselected group's bottom plate floats and follows `vc`. Its switch stays off over the whole swing, because in `integrator_ox` the pmos gate sits at `vdd` with both junctions reverse biased, and in `integrator_red` the nmos gate sits 0.2 V below its source. A floating plate still leaves `Cu Cp / (Cu + Cp)` on the node, where `Cp` is the plate's capacitance to everything but `vc`. Each trim group's bottom plates are therefore one metal5 sheet of their own, clear of the `vss` sheet of the base and dummy units, with a short metal3 tap straight down to the switch. That brought the `Cp` of the 8-unit group from 22 fF to 2.4 fF. On the four-bit layout of commit 856b6fc the extraction of `integrator_ox` showed a deselected group leaving 6.5 % of its value on the node (8 units) to 22 % (1 unit, whose tap and switch weigh most), where the 8-unit group had left 42 % before the sheets were separated. The trim units have no dummies beside them and are not interleaved with the base units, which matters little because the trim is set at test.
 
 The trim has five bits. Bits 1 to 4 are binary groups, and bit 0 is one small unit of about half the weight of bit 1. The plan asks for steps of 2 % or less and a span of 28 % or more at every corner, which four bits can meet only if their 15 steps are equal to within a few percent at every corner at once. The node holds about 38 fF that does not follow the MIM corner (the 15 fF reserved for the comparator and wiring, and about 23 fF from `vc` to `vss` in the extraction), so the span moves by about 4 % of itself between slow_cold and fast_hot. The small groups also lose a larger share of their value to their floating plates, and that share grows as the MIM shrinks, so the weight of bit 1 shifts by about 2 % against bit 4 between the same corners. Each four-bit step that changes several groups at once therefore moves by more than the margin between the span row at fast_hot and the step row at slow_cold. With the half-weight bit the code steps alternate between the half unit h and the rest s - h of each four-bit step s. The largest step is the larger of h and the largest s - h, about half a four-bit step, and the code stays monotonic while h is smaller than every s.
 
