@@ -27,7 +27,7 @@ The quadratic reaches 1.95 V (0.25 V) only at 760.824 us and is 59 uV short of i
 
 The quadratic is written as 155 equal segments from 1 us to 760.8 us. A chord of a parabola is off by h^2 f''/8 at its middle wherever it lies, so one spacing holds everywhere. The PWL stays within 10 uV of the formula, which is 0.013 % of the 75 mV swing at 20 pA. The file has 158 points, and ngspice holds the last value.
 
-The figures below, the clock figures after the period table and the trim codes are from `tests/analysis/run` at commit 085b5e7.
+The figures below and the clock figures after the period table are from `tests/analysis/run` at commit 085b5e7.
 
 | Figure | `ox` | `red` |
 |---|---|---|
