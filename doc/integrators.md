@@ -94,6 +94,8 @@ The `trim` misses are the 20 pA capacitance of `integrator_ox` at code 0, where 
 | trim switches 0.3/1 um in the netlist, not in the layout | 1.08 % |
 | trim switches 0.3/0.45 um in the netlist | 1.09 % |
 | trim switches 1/0.45 um in the netlist | 1.39 % |
+| trim switch n-wells on `vpre` instead of `vdd` in the netlist | 1.08 % |
+| both, 0.3/1 um switches with their n-wells on `vpre` | 1.00 % |
 | the four-bit design of commit 026cf03 | 0.81 % |
 
 One floating group alone (codes 30, 29, 27 and 23, every other group selected) reads 0.63 % to 0.81 %, close to the 0.69 % with none floating, so the groups do not add. An ideal reserve should not move the figure at all, because a stray current reads as the same share of 20 pA whatever the capacitance, and the tighter tolerance raises it to 1.68 %, so the figure has not settled at abstol 1e-13. It carries a numerical part of a few tenths of a percent beside a rise with the switch width and not its length. At the operating point of these runs every floating plate of `integrator_ox` rests at 3.16 V, 1.16 V above `vc`, where the reverse subthreshold current of its pmos to `vpre` balances the leakage of its drain junction from the n-well at `vdd`. On the 75 mV swing the plate falls with `vc`, the subthreshold current collapses, and the junction leakage charges the plate and, through its unit, `vc`. That junction leakage grows with the switch width, the supply and the temperature. The miss stands in `signoff/pending`.
