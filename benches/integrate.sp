@@ -16,7 +16,7 @@ vtn1 tn1 0 0
 vtn2 tn2 0 0
 vtn3 tn3 0 0
 vtn4 tn4 0 {vdd}
-xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
+xox vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
 
 vpre_red vpre_red 0 0.2
 vcas_red vcas_red 0 1.2

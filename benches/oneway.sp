@@ -25,7 +25,7 @@ vtn1 tn1 0 0
 vtn2 tn2 0 0
 vtn3 tn3 0 0
 vtn4 tn4 0 {vdd}
-xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
+xox vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
 rs_ox we_ox dl_ox 1k
 cdl_ox dl_ox ref {cdl}
 ifar_ox dl_ox ref {ifar}

@@ -19,7 +19,7 @@ vtn1 tn1 0 0
 vtn2 tn2 0 0
 vtn3 tn3 0 0
 vtn4 tn4 0 {vdd}
-xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
+xox vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
 * 15 fC swing after release
 ipulse_ox vc_ox 0 pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)
 

@@ -24,7 +24,7 @@ vtn1 tn1 0 {vdd*(1-b1)}
 vtn2 tn2 0 {vdd*(1-b2)}
 vtn3 tn3 0 {vdd*(1-b3)}
 vtn4 tn4 0 {vdd*(1-b4)}
-xox vdd vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
+xox vss we_ox vcas_ox vc_ox vpre_ox rst rst_n tn0 tn1 tn2 tn3 tn4 integrator_ox
 
 * reduction channel, input current pushed into the cascode source
 vpre_red vpre_red 0 0.2

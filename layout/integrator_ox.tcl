@@ -9,7 +9,7 @@ if {[catch {
     device mdum sg13_hv_pmos [expr {[lindex [extent mcas] 2] + 0.7}] 0.9 w 0.2 l 0.6 {*}$plain
     device mrst sg13_hv_pmos [lindex [extent mdum] 2] 0.9 w 0.3 l 1.0 {*}$plain
 
-    # one well for the reset switch and its dummy, tied to vdd on its right.
+    # one well for the reset switch and its dummy, tied to vpre on its right.
     # The narrow devices leave too short a well for a tie (Act.d), so the well
     # grows upward until the tie holds two contacts.
     lassign [extent mdum] well_left
@@ -30,7 +30,7 @@ if {[catch {
     set port_y [expr {[lindex $inner 1] - 1.5}]
 
     # capacitor array above, trim switches right of it
-    lassign [integrator_capacitors $inner sg13_hv_pmos 1.0 1.0 nwell $port_y] caps switches
+    lassign [integrator_capacitors $inner sg13_hv_pmos 0.3 1.0 nwell $port_y] caps switches
 
     guard_ring vss {*}$inner
 
@@ -40,21 +40,22 @@ if {[catch {
     # inputs leave through the bottom of the ring
     set ports [drop_ports $port_y {we mcas D vcas mcas G rst mdum G rst_n mrst G}]
 
-    # vpre and vdd across the ring to the switch row
+    # vpre across the ring to the switch sources and to both well ties.  The
+    # wells sit at vpre, so the junctions on vc and on a floating trim plate
+    # see no more than the swing, and their leakage onto vc stays small.
     lassign [terminal_via mrst S] px py
     lassign [dict get $switches source] source_x source_y
     wire m2 0.3 $px $py $px $source_y $source_x $source_y
 
     lassign [dict get $switches tie] tie_left tie_y
-    set vdd_x [expr {$tie_left - 0.9}]
-    set vdd_y [expr {$tie_low + 0.15}]
-    via via1 $tie_x $vdd_y
-    wire m2 0.3 $tie_x $vdd_y $vdd_x $vdd_y $vdd_x $tie_y
-    via via1 $vdd_x $tie_y
-    wire m1 0.3 $vdd_x $tie_y $tie_left $tie_y
+    set well_x [expr {$tie_left - 0.9}]
+    set well_y [expr {$tie_low + 0.15}]
+    via via1 $tie_x $well_y
+    wire m2 0.3 $tie_x $source_y $tie_x $well_y $well_x $well_y $well_x $tie_y
+    via via1 $well_x $tie_y
+    wire m1 0.3 $well_x $tie_y $tie_left $tie_y
 
     # ports, in the schematic's order
-    port_label vdd m1 [expr {$vdd_x + 0.45}] $tie_y
     port_label vss m5 {*}[dict get $caps net_label]
     port_label we {*}[dict get $ports we]
     port_label vcas {*}[dict get $ports vcas]

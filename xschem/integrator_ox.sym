@@ -14,9 +14,6 @@ L 4 -60 -130 -60 150 {}
 L 4 60 -130 60 150 {}
 T {@symname} -55 -150 0 0 0.25 0.25 {}
 T {@name} -55 155 0 0 0.25 0.25 {}
-L 4 -80 -110 -60 -110 {}
-B 5 -82.5 -112.5 -77.5 -107.5 {name=vdd dir=inout}
-T {vdd} -55 -116 0 0 0.2 0.2 {}
 L 4 -80 -90 -60 -90 {}
 B 5 -82.5 -92.5 -77.5 -87.5 {name=vss dir=inout}
 T {vss} -55 -96 0 0 0.2 0.2 {}

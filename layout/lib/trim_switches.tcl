@@ -36,17 +36,21 @@ proc trim_switches {device w l count x y body port_y {pitch 0}} {
     rect $contact [expr {$tie_left + 0.12}] [expr {$tie_y - 0.08}] \
         [expr {$tie_right - 0.12}] [expr {$tie_y + 0.08}]
 
-    # drains up, sources to a common line, gates down
-    set source_y [expr {$top - $margin + 0.4}]
+    # drains up, sources to a common line, gates down.  On a narrow switch the
+    # drain pads are lifted clear of the gate, and the source line clears them.
     set drains {}
+    set sources {}
     set gates {}
+    set source_y [expr {$top - $margin + 0.4}]
     foreach name $switches {
-        lassign [pin $name D] dx dy
+        lassign [terminal_via $name D] dx dy
         stack $dx $dy 1 3
         lappend drains [list $dx $dy]
-
-        lassign [pin $name S] sx sy
-        via via1 $sx $sy
+        set source_y [expr {max($source_y, $dy + 0.2 + 0.21 + 0.15)}]
+        lappend sources [terminal_via $name S]
+    }
+    foreach name $switches source $sources {
+        lassign $source sx sy
         wire m2 0.3 $sx $sy $sx $source_y
 
         lassign [pin $name G] gx gy
