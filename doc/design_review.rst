@@ -21,7 +21,7 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - Needs the conversion bench at 20 pA started 20 us after ``pd`` falls, and the power-down bench. Neither is built.
    * - R3
      - integrators done, ``trim`` row missed at fast_hot, channel open
-     - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vdd``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. Each group's bottom plates form their own metal5 sheet clear of the ``vss`` metal, so a deselected group leaves a fixed share of its value on the node, the same at both swings. A deselected plate floats and follows the node. In the oxidation channel the pmos keeps its gate at ``vdd`` and its junctions reverse biased anywhere in the 1 V swing below 2.0 V, and in the reduction channel the nmos keeps a gate-source voltage of -0.2 V or less while the plate rises above ``vpre_red``. The trim has five bits, the lowest a single unit of half the weight of the next, so that every step of the four binary groups is split in two and the largest step stays near half of the four-bit step.
+     - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vpre``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. Each group's bottom plates form their own metal5 sheet clear of the ``vss`` metal, so a deselected group leaves a fixed share of its value on the node, the same at both swings. A deselected plate floats and follows the node. In the oxidation channel the pmos keeps its gate at ``vdd`` and its junctions reverse biased anywhere in the 1 V swing below 2.0 V, and in the reduction channel the nmos keeps a gate-source voltage of -0.2 V or less while the plate rises above ``vpre_red``. The trim has five bits, the lowest a single unit of half the weight of the next, so that every step of the four binary groups is split in two and the largest step stays near half of the four-bit step.
      - ``trim`` rows on the extracted integrators at typical, slow_cold and fast_hot with 15 fF reserved on each node, and the ``trim`` bench at the five crossings (commit c6770f2, ``doc/integrators.md``). The 20 nA and 20 pA capacitances agree within 0.27 % (typical) and 0.65 % (slow_cold) at codes 0, 15 and 31, but ``integrator_ox`` reads 1.34 % at code 0 at fast_hot, with all five groups floating. The largest step between adjacent codes is 1.35 % or less and the span 28.5 % or more at all eight corners.
    * - R4
      - integrators done, channel open

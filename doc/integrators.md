@@ -6,12 +6,11 @@ Each channel integrates its electrode current on one node, `vc`, whose total cap
 
 | Port | `integrator_ox` | `integrator_red` |
 |---|---|---|
-| `vdd` | n-well of the pmos reset switch, dummy and trim switches | not present |
 | `vss` | substrate, guard ring, MIM bottom plates of the base and dummy units | the same |
 | `we` | cascode source, the electrode | cascode source and its n-well |
 | `vcas` | cascode gate | cascode gate |
 | `vc` | integrating node | integrating node |
-| `vpre` | reset level, 2.0 V (`vpre_ox`) | reset level, 0.2 V (`vpre_red`) |
+| `vpre` | reset level, 2.0 V (`vpre_ox`), and the n-well of the pmos reset switch, dummy and trim switches | reset level, 0.2 V (`vpre_red`) |
 | `rst`, `rst_n` | reset phases; `rst_n` low closes the reset switch | `rst` high closes the reset switch |
 | trim | `trim_n0` to `trim_n4`, a unit group is selected while its input is low | `trim0` to `trim4`, selected while high |
 
@@ -22,13 +21,15 @@ The reset phases need edges of about 10 ns, because the dummies are sized for th
 | Part | `integrator_ox` | `integrator_red` |
 |---|---|---|
 | Cascode | sg13_hv_nmos 2/10 um, body on `vss` | sg13_hv_pmos 2/10 um in its own n-well on `we` |
-| Reset switch | sg13_hv_pmos 0.3/1 um to `vpre` | sg13_hv_nmos 0.3/1 um to `vpre` |
-| Dummy | sg13_hv_pmos 0.2/0.6 um, source and drain on `vc`, gate on `rst` | sg13_hv_nmos 0.2/0.5 um, gate on `rst_n` |
-| Trim switches | sg13_hv_pmos 1/1 um from each group's bottom plate to `vpre` | sg13_hv_nmos 1/2 um to `vpre` |
+| Reset switch | sg13_hv_pmos 0.3/1 um to `vpre`, n-well on `vpre` | sg13_hv_nmos 0.3/1 um to `vpre` |
+| Dummy | sg13_hv_pmos 0.2/0.6 um, source and drain on `vc`, gate on `rst`, n-well on `vpre` | sg13_hv_nmos 0.2/0.5 um, gate on `rst_n` |
+| Trim switches | sg13_hv_pmos 0.3/1 um from each group's bottom plate to `vpre`, n-well on `vpre` | sg13_hv_nmos 1/2 um to `vpre` |
 | MIM array | 1.6 x 1.6 um cap_cmim units: 32 base units in an 8 x 4 array inside a ring of 26 dummies | the same |
 | Trim groups | bit 0: one 1.36 um unit, bit 1: one 1.72 um unit, bit 2: two 1.6 um units, bit 3: four 1.56 um units, bit 4: eight 1.56 um units, each group in its own columns beside the array | the same |
 
-A selected trim group has its bottom plates held at `vpre` and adds its full value to `vc`. A deselected group's bottom plate floats and follows `vc`. Its switch stays off over the whole swing, because in `integrator_ox` the pmos gate sits at `vdd` with both junctions reverse biased, and in `integrator_red` the nmos gate sits 0.2 V below its source. A floating plate still leaves `Cu Cp / (Cu + Cp)` on the node, where `Cp` is the plate's capacitance to everything but `vc`. Each trim group's bottom plates are therefore one metal5 sheet of their own, clear of the `vss` sheet of the base and dummy units, with a short metal3 tap straight down to the switch. That brought the `Cp` of the 8-unit group from 22 fF to 2.4 fF. On the four-bit layout of commit 856b6fc the extraction of `integrator_ox` showed a deselected group leaving 6.5 % of its value on the node (8 units) to 22 % (1 unit, whose tap and switch weigh most), where the 8-unit group had left 42 % before the sheets were separated. The trim units have no dummies beside them and are not interleaved with the base units, which matters little because the trim is set at test.
+A selected trim group has its bottom plates held at `vpre` and adds its full value to `vc`. A deselected group's bottom plate floats and follows `vc`. Its switch stays off over the whole swing, because in `integrator_ox` the pmos gate sits at 3.3 V, 1.3 V above its n-well and both junctions, and in `integrator_red` the nmos gate sits 0.2 V below its source. A floating plate still leaves `Cu Cp / (Cu + Cp)` on the node, where `Cp` is the plate's capacitance to everything but `vc`. Each trim group's bottom plates are therefore one metal5 sheet of their own, clear of the `vss` sheet of the base and dummy units, with a short metal3 tap straight down to the switch. That brought the `Cp` of the 8-unit group from 22 fF to 2.4 fF. On the four-bit layout of commit 856b6fc the extraction of `integrator_ox` showed a deselected group leaving 6.5 % of its value on the node (8 units) to 22 % (1 unit, whose tap and switch weigh most), where the 8-unit group had left 42 % before the sheets were separated. The trim units have no dummies beside them and are not interleaved with the base units, which matters little because the trim is set at test.
+
+The n-wells of the pmos reset switch, dummy and trim switches of `integrator_ox` sit at `vpre`, not at `vdd`, so that no junction on `vc` or on a floating plate is biased by more than the swing. Each p+ diffusion on either node leaks into it from its well. With the wells at `vdd` the diffusions of the reset switch and the dummy on `vc` saw 1.3 V, and at fast_hot they leaked into the node at every code. A floating trim plate rested near 3.16 V, where the subthreshold current of its switch to `vpre` balanced the leakage of its junction from the well. On the 75 mV swing the plate falls with `vc`, the subthreshold current falls with it, and the junction current that is left over charges the plate and, through its unit, `vc`. With the wells at `vpre` a floating plate rests at `vpre`, where its junction and its switch both end, and a junction on `vc` starts each conversion at zero bias. As the plate follows `vc` down, its junction current rises from zero towards the saturation current of the diffusion, which a few thermal voltages reach, so the well alone leaves most of the plate's share. The 0.3 um trim switch has 0.3 of the junction area and half the perimeter of the 1 um switch, and that cuts the share. A selected switch now has its gate 2.0 V below a source and well both at `vpre`, with no body effect.
 
 The trim has five bits. Bits 1 to 4 are binary groups, and bit 0 is one small unit of about half the weight of bit 1. The plan asks for steps of 2 % or less and a span of 28 % or more at every corner, which four bits can meet only if their 15 steps are equal to within a few percent at every corner at once. The node holds about 38 fF that does not follow the MIM corner (the 15 fF reserved for the comparator and wiring, and about 23 fF from `vc` to `vss` in the extraction), so the span moves by about 4 % of itself between slow_cold and fast_hot. The small groups also lose a larger share of their value to their floating plates, and that share grows as the MIM shrinks, so the weight of bit 1 shifts by about 2 % against bit 4 between the same corners. Each four-bit step that changes several groups at once therefore moves by more than the margin between the span row at fast_hot and the step row at slow_cold. With the half-weight bit the code steps alternate between the half unit h and the rest s - h of each four-bit step s. The largest step is the larger of h and the largest s - h, about half a four-bit step, and the code stays monotonic while h is smaller than every s.
 
@@ -69,21 +70,25 @@ The `trim` bench reserves 15 fF on each node for the comparator input and the ch
 
 ## Figures
 
-The `trim` figures are from `signoff sim signoff/frontend.toml trim --corner NAME` at the three binding corners and the five crossings, on the design of commit c6770f2 (extracted cells, merged MIM units, abstol 1e-13). The `reset` figures are from `signoff sim signoff/frontend.toml reset --corner NAME` on the same design. Commit 50f8b89 moved the group sizes into `integrator_capacitors` and gives the same extracted netlists. Each entry is the worse of the two channels.
+The figures are from `signoff sim signoff/frontend.toml trim --corner typical,slow_cold,fast_hot`, from the same command with `--corner fast_hot_low,fast_hot_passives_high,slow_fast_hot` and with `--corner slow_cold_passives_low,fast_slow_cold`, and from `signoff sim signoff/frontend.toml reset --corner typical,slow_cold,fast_hot`, all on the design of commit 48b262f (extracted cells, merged MIM units, `trim` at abstol 1e-13). Each entry is the worse of the two channels.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst crossing |
 |---|---|---|---|---|---|
-| `reset_charge` | 0.11 fC | 0.034 fC | 0.021 fC | 0.054 fC | not run |
-| `reset_leak` | 0.15 pA | 0.005 pA | 0.0004 pA | 0.59 pA, missed | not run |
-| `trim` | 1 % | 0.27 % | 0.65 % | 1.34 %, missed | 1.15 % (slow_fast_hot), missed |
-| `trim_low` | 200 fF at most | 177.0 fF | 189.5 fF | 164.7 fF | 189.4 fF (fast_hot_passives_high) |
+| `reset_charge` | 0.11 fC | 0.031 fC | 0.033 fC | 0.054 fC | not run |
+| `reset_leak` | 0.15 pA | 0.009 pA | 0.001 pA | 0.59 pA, missed | not run |
+| `trim` | 1 % | 0.64 % | 0.25 % | 0.86 % | 0.87 % (fast_hot_passives_high) |
+| `trim_low` | 200 fF at most | 177.0 fF | 189.5 fF | 164.6 fF | 189.3 fF (fast_hot_passives_high) |
 | `trim_high` | 200 fF at least | 237.4 fF | 255.6 fF | 219.2 fF | 219.2 fF (fast_hot_low) |
 | `trim_span` | 28 % at least | 29.24 % | 29.81 % | 28.60 % | 28.53 % (slow_cold_passives_low) |
-| `trim_step` | 2 % at most | 1.256 % | 1.195 % | 1.318 % | 1.346 % (slow_cold_passives_low) |
+| `trim_step` | 2 % at most | 1.256 % | 1.230 % | 1.318 % | 1.346 % (slow_cold_passives_low) |
 
-The largest step is the step of `integrator_red` from code 15 to 16 at every corner, where bit 4 replaces bits 0 to 3. In `integrator_ox` it is the half unit itself (code 0 to 1, 1.148 % at typical) or the same step from 15 to 16. The smallest step is 0.33 % or more at the binding corners, so both cells are monotonic. The node capacitance at code 15 is 206 to 207 fF at typical, 222 fF at slow_cold and 191 fF at fast_hot with the reserve, so the code that gives 200 fF lies between 2 and 25 at every corner.
+The worse channel of the span and the step is `integrator_red`, whose cell the commit leaves as it was, except the step at slow_cold, which is the step of `integrator_ox` from code 24 to 25. The largest step of `integrator_red` is from code 15 to 16 at every corner, where bit 4 replaces bits 0 to 3. In `integrator_ox` it is the half unit itself (code 0 to 1, 1.196 % at typical) or the step from 24 to 25. The smallest step is 0.29 % or more at the binding corners and the crossings, so both cells are monotonic. The node capacitance at code 15 is 206 to 207 fF at typical, 222 fF at slow_cold and 191 fF at fast_hot with the reserve, so the code that gives 200 fF lies between 2 and 25 at every corner. The span of `integrator_ox` is 29.81 % at typical, 30.36 % at slow_cold and 29.17 % at fast_hot.
 
-The `trim` misses are the 20 pA capacitance of `integrator_ox` at code 0, where all five groups float. It reads 1.34 % high at fast_hot, 1.02 % at fast_hot_passives_high and 1.15 % at slow_fast_hot, against 0.69 % at codes 15 and 31 of the same runs and 0.72 % at code 0 at fast_hot_low, which differs from fast_hot only in its 3.0 V supply. The gates of the deselected pmos switches sit at `vdd`, so the miss grows with the supply and the temperature. Single runs of the 20 pA conversion at code 0 and fast_hot (the bench with only that code, from the merged extraction) gave these figures:
+At typical, fast_hot and every crossing but slow_cold_passives_low the worst `trim` figure is `integrator_ox` at code 15 or 31, where its 20 pA capacitance reads 0.42 % to 0.87 % below its 20 nA capacitance. At code 0, where all five groups float, it reads 0.33 % at typical, 0.22 % at slow_cold and 0.59 % at fast_hot. The cold crossing fast_slow_cold, where no junction leaks, reads 0.82 %, so the figure at abstol 1e-13 is held up by the round-off of the kit's 55 mOhm MIM series resistor on `vc` at 2 V (see Simulation of the extracted cells), and not by leakage. The margin at fast_hot is 0.14 %, short of the 0.2 % that a figure moving with the tolerance needs.
+
+### The code 0 miss of commit c6770f2
+
+On commit c6770f2, with the n-wells of `integrator_ox` on `vdd` and 1/1 um trim switches, the `trim` row missed at fast_hot with 1.34 % (`integrator_ox`, code 0), at fast_hot_passives_high with 1.02 % and at slow_fast_hot with 1.15 %, against 0.69 % at codes 15 and 31 of the same runs, 0.27 % at typical and 0.65 % at slow_cold. Single runs of the 20 pA conversion at code 0 and fast_hot (the bench with only that code, from the merged extraction) gave these figures:
 
 | Variant | `agree_pct` at code 0 |
 |---|---|
@@ -98,9 +103,9 @@ The `trim` misses are the 20 pA capacitance of `integrator_ox` at code 0, where 
 | both, 0.3/1 um switches with their n-wells on `vpre` | 1.00 % |
 | the four-bit design of commit 026cf03 | 0.81 % |
 
-One floating group alone (codes 30, 29, 27 and 23, every other group selected) reads 0.63 % to 0.81 %, close to the 0.69 % with none floating, so the groups do not add. An ideal reserve should not move the figure at all, because a stray current reads as the same share of 20 pA whatever the capacitance, and the tighter tolerance raises it to 1.68 %, so the figure has not settled at abstol 1e-13. It carries a numerical part of a few tenths of a percent beside a rise with the switch width and not its length. At the operating point of these runs every floating plate of `integrator_ox` rests at 3.16 V, 1.16 V above `vc`, where the reverse subthreshold current of its pmos to `vpre` balances the leakage of its drain junction from the n-well at `vdd`. On the 75 mV swing the plate falls with `vc`, the subthreshold current collapses, and the junction leakage charges the plate and, through its unit, `vc`. That junction leakage grows with the switch width, the supply and the temperature. The miss stands in `signoff/pending`.
+The variants moved only the trim switches, while the reset switch and the dummy kept their well on `vdd`, and none of them brought the figure under 1 %. One floating group alone (codes 30, 29, 27 and 23, every other group selected) read 0.63 % to 0.81 %, close to the 0.69 % with none floating. The tighter tolerance raised the code 0 figure to 1.68 %, so it had not settled at abstol 1e-13.
 
-The `reset_leak` miss comes from `integrator_red` alone (`integrator_ox` reads 0 pA at fast_hot). The reduction cascode's n-well sits on the electrode at 2.0 V, and at 85 C the edge of its drain junction leaks about 0.5 pA into `vc`. Three attempts were run on the reset deck of the merged extraction at fast_hot, on the layout before the trim groups moved (the cascode is drawn the same in both): the cascode gate 0.1 V past its source gave 0.52 pA, the gate at the source 0.74 pA, and the cascode drain diffusion halved 0.55 pA, against 0.56 pA with the gate 0.3 V past the source. The miss stands in `signoff/pending` with 0.58 pA. It amounts to 2.9 % at 20 pA, where the plan allows 0.75 %. On the present layout it reads 0.59 pA.
+The `reset_leak` miss comes from `integrator_red` alone (`integrator_ox` reads 0.002 pA at fast_hot). The reduction cascode's n-well sits on the electrode at 2.0 V, and at 85 C the edge of its drain junction leaks about 0.5 pA into `vc`. Three attempts were run on the reset deck of the merged extraction at fast_hot, on the layout before the trim groups moved (the cascode is drawn the same in both): the cascode gate 0.1 V past its source gave 0.52 pA, the gate at the source 0.74 pA, and the cascode drain diffusion halved 0.55 pA, against 0.56 pA with the gate 0.3 V past the source. The miss stands in `signoff/pending` with 0.58 pA. It amounts to 2.9 % at 20 pA, where the plan allows 0.75 %. On the present layout it reads 0.59 pA.
 
 ### Checks by hand
 
