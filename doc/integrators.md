@@ -82,7 +82,7 @@ The figures are from `signoff sim signoff/frontend.toml trim --corner typical,sl
 | `trim_span` | 28 % at least | 29.24 % | 29.81 % | 28.60 % | 28.53 % (slow_cold_passives_low) |
 | `trim_step` | 2 % at most | 1.256 % | 1.230 % | 1.318 % | 1.346 % (slow_cold_passives_low) |
 
-The worse channel of both `reset` rows, the span and the step is `integrator_red`, whose cell the commit leaves as it was, except the step at slow_cold, which is the step of `integrator_ox` from code 24 to 25. The largest step of `integrator_red` is from code 15 to 16 at every corner, where bit 4 replaces bits 0 to 3. In `integrator_ox` it is the half unit itself (code 0 to 1, 1.196 % at typical) or the step from 24 to 25. The smallest step is 0.29 % or more at the binding corners and the crossings, so both cells are monotonic. The node capacitance at code 15 is 206 to 207 fF at typical, 222 fF at slow_cold and 191 fF at fast_hot with the reserve, so the code that gives 200 fF lies between 2 and 25 at every corner. The span of `integrator_ox` is 29.81 % at typical, 30.36 % at slow_cold and 29.17 % at fast_hot.
+The worse channel of `reset_charge`, the span and the step is `integrator_red`, whose cell the commit leaves as it was, except the step at slow_cold, which is the step of `integrator_ox` from code 24 to 25. The worse channel of `reset_leak` is `integrator_red` too, except at typical, where `integrator_ox` reads 8.8 fA. The largest step of `integrator_red` is from code 15 to 16 at every corner, where bit 4 replaces bits 0 to 3. In `integrator_ox` it is the half unit itself (code 0 to 1, 1.196 % at typical) or the step from 24 to 25. The smallest step is 0.29 % or more at the binding corners and the crossings, so both cells are monotonic. The node capacitance at code 15 is 206 to 207 fF at typical, 222 fF at slow_cold and 191 fF at fast_hot with the reserve, so the code that gives 200 fF lies between 2 and 25 at every corner. The span of `integrator_ox` is 29.81 % at typical, 30.36 % at slow_cold and 29.17 % at fast_hot.
 
 At typical, fast_hot and every crossing but slow_cold_passives_low the worst `trim` figure is `integrator_ox` at code 15 or 31, where its 20 pA capacitance reads 0.42 % to 0.87 % below its 20 nA capacitance. At code 0, where all five groups float, it reads 0.33 % at typical, 0.22 % at slow_cold and 0.59 % at fast_hot. The cold crossing fast_slow_cold, where no junction leaks, reads 0.82 %, so the figure at abstol 1e-13 is held up by the round-off of the kit's 55 mOhm MIM series resistor on `vc` at 2 V (see Simulation of the extracted cells), and not by leakage. The margin at fast_hot is 0.14 %, short of the 0.2 % that a figure moving with the tolerance needs.
 
