@@ -52,7 +52,7 @@ if {[catch {
     port_label vpre m2 $source_x $source_y
     port_label rst {*}[dict get $ports rst]
     port_label rst_n {*}[dict get $ports rst_n]
-    foreach gate [dict get $switches gates] bit {0 1 2 3} {
+    foreach gate [dict get $switches gates] bit {0 1 2 3 4} {
         port_label trim$bit m2 {*}$gate
     }
 

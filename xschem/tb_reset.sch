@@ -35,64 +35,71 @@ C {lab_pin.sym} -800 580 0 1 {name=l18 sig_type=std_logic lab=0}
 C {vsource.sym} -680 550 0 0 {name=vtn2 value="0"}
 C {lab_pin.sym} -680 520 0 1 {name=l19 sig_type=std_logic lab=tn2}
 C {lab_pin.sym} -680 580 0 1 {name=l20 sig_type=std_logic lab=0}
-C {vsource.sym} -560 550 0 0 {name=vtn3 value="\{vdd\}"}
+C {vsource.sym} -560 550 0 0 {name=vtn3 value="0"}
 C {lab_pin.sym} -560 520 0 1 {name=l21 sig_type=std_logic lab=tn3}
 C {lab_pin.sym} -560 580 0 1 {name=l22 sig_type=std_logic lab=0}
+C {vsource.sym} -440 550 0 0 {name=vtn4 value="\{vdd\}"}
+C {lab_pin.sym} -440 520 0 1 {name=l23 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} -440 580 0 1 {name=l24 sig_type=std_logic lab=0}
 C {integrator_ox.sym} 0 0 0 0 {name=xox}
-C {lab_pin.sym} -80 -110 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 -90 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -80 -70 0 0 {name=l25 sig_type=std_logic lab=we_ox}
-C {lab_pin.sym} -80 -50 0 0 {name=l26 sig_type=std_logic lab=vcas_ox}
-C {lab_pin.sym} -80 -30 0 0 {name=l27 sig_type=std_logic lab=vc_ox}
-C {lab_pin.sym} -80 -10 0 0 {name=l28 sig_type=std_logic lab=vpre_ox}
-C {lab_pin.sym} -80 10 0 0 {name=l29 sig_type=std_logic lab=rst}
-C {lab_pin.sym} -80 30 0 0 {name=l30 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} -80 50 0 0 {name=l31 sig_type=std_logic lab=tn0}
-C {lab_pin.sym} -80 70 0 0 {name=l32 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} -80 90 0 0 {name=l33 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} -80 110 0 0 {name=l34 sig_type=std_logic lab=tn3}
-C {isource.sym} -440 550 0 0 {name=ipulse_ox value="pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)"}
-C {lab_pin.sym} -440 520 0 1 {name=l35 sig_type=std_logic lab=vc_ox}
-C {lab_pin.sym} -440 580 0 1 {name=l36 sig_type=std_logic lab=0}
-C {vsource.sym} -320 550 0 0 {name=vpre_red value="0.2"}
-C {lab_pin.sym} -320 520 0 1 {name=l37 sig_type=std_logic lab=vpre_red}
+C {lab_pin.sym} -80 -90 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -70 0 0 {name=l26 sig_type=std_logic lab=we_ox}
+C {lab_pin.sym} -80 -50 0 0 {name=l27 sig_type=std_logic lab=vcas_ox}
+C {lab_pin.sym} -80 -30 0 0 {name=l28 sig_type=std_logic lab=vc_ox}
+C {lab_pin.sym} -80 -10 0 0 {name=l29 sig_type=std_logic lab=vpre_ox}
+C {lab_pin.sym} -80 10 0 0 {name=l30 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -80 30 0 0 {name=l31 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} -80 50 0 0 {name=l32 sig_type=std_logic lab=tn0}
+C {lab_pin.sym} -80 70 0 0 {name=l33 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} -80 90 0 0 {name=l34 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} -80 110 0 0 {name=l35 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} -80 130 0 0 {name=l36 sig_type=std_logic lab=tn4}
+C {isource.sym} -320 550 0 0 {name=ipulse_ox value="pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)"}
+C {lab_pin.sym} -320 520 0 1 {name=l37 sig_type=std_logic lab=vc_ox}
 C {lab_pin.sym} -320 580 0 1 {name=l38 sig_type=std_logic lab=0}
-C {vsource.sym} -200 550 0 0 {name=vwe_red value="2.0"}
-C {lab_pin.sym} -200 520 0 1 {name=l39 sig_type=std_logic lab=we_red}
+C {vsource.sym} -200 550 0 0 {name=vpre_red value="0.2"}
+C {lab_pin.sym} -200 520 0 1 {name=l39 sig_type=std_logic lab=vpre_red}
 C {lab_pin.sym} -200 580 0 1 {name=l40 sig_type=std_logic lab=0}
-C {vsource.sym} -80 550 0 0 {name=vcas_red value="2.3"}
-C {lab_pin.sym} -80 520 0 1 {name=l41 sig_type=std_logic lab=vcas_red}
+C {vsource.sym} -80 550 0 0 {name=vwe_red value="2.0"}
+C {lab_pin.sym} -80 520 0 1 {name=l41 sig_type=std_logic lab=we_red}
 C {lab_pin.sym} -80 580 0 1 {name=l42 sig_type=std_logic lab=0}
-C {vsource.sym} 40 550 0 0 {name=vt0 value="\{vdd\}"}
-C {lab_pin.sym} 40 520 0 1 {name=l43 sig_type=std_logic lab=t0}
+C {vsource.sym} 40 550 0 0 {name=vcas_red value="2.3"}
+C {lab_pin.sym} 40 520 0 1 {name=l43 sig_type=std_logic lab=vcas_red}
 C {lab_pin.sym} 40 580 0 1 {name=l44 sig_type=std_logic lab=0}
-C {vsource.sym} -800 700 0 0 {name=vt1 value="\{vdd\}"}
-C {lab_pin.sym} -800 670 0 1 {name=l45 sig_type=std_logic lab=t1}
+C {vsource.sym} -800 700 0 0 {name=vt0 value="\{vdd\}"}
+C {lab_pin.sym} -800 670 0 1 {name=l45 sig_type=std_logic lab=t0}
 C {lab_pin.sym} -800 730 0 1 {name=l46 sig_type=std_logic lab=0}
-C {vsource.sym} -680 700 0 0 {name=vt2 value="\{vdd\}"}
-C {lab_pin.sym} -680 670 0 1 {name=l47 sig_type=std_logic lab=t2}
+C {vsource.sym} -680 700 0 0 {name=vt1 value="\{vdd\}"}
+C {lab_pin.sym} -680 670 0 1 {name=l47 sig_type=std_logic lab=t1}
 C {lab_pin.sym} -680 730 0 1 {name=l48 sig_type=std_logic lab=0}
-C {vsource.sym} -560 700 0 0 {name=vt3 value="0"}
-C {lab_pin.sym} -560 670 0 1 {name=l49 sig_type=std_logic lab=t3}
+C {vsource.sym} -560 700 0 0 {name=vt2 value="\{vdd\}"}
+C {lab_pin.sym} -560 670 0 1 {name=l49 sig_type=std_logic lab=t2}
 C {lab_pin.sym} -560 730 0 1 {name=l50 sig_type=std_logic lab=0}
+C {vsource.sym} -440 700 0 0 {name=vt3 value="\{vdd\}"}
+C {lab_pin.sym} -440 670 0 1 {name=l51 sig_type=std_logic lab=t3}
+C {lab_pin.sym} -440 730 0 1 {name=l52 sig_type=std_logic lab=0}
+C {vsource.sym} -320 700 0 0 {name=vt4 value="0"}
+C {lab_pin.sym} -320 670 0 1 {name=l53 sig_type=std_logic lab=t4}
+C {lab_pin.sym} -320 730 0 1 {name=l54 sig_type=std_logic lab=0}
 C {integrator_red.sym} 500 0 0 0 {name=xred}
-C {lab_pin.sym} 420 -100 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 -80 0 0 {name=l52 sig_type=std_logic lab=we_red}
-C {lab_pin.sym} 420 -60 0 0 {name=l53 sig_type=std_logic lab=vcas_red}
-C {lab_pin.sym} 420 -40 0 0 {name=l54 sig_type=std_logic lab=vc_red}
-C {lab_pin.sym} 420 -20 0 0 {name=l55 sig_type=std_logic lab=vpre_red}
-C {lab_pin.sym} 420 0 0 0 {name=l56 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 420 20 0 0 {name=l57 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} 420 40 0 0 {name=l58 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 420 60 0 0 {name=l59 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 420 80 0 0 {name=l60 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 420 100 0 0 {name=l61 sig_type=std_logic lab=t3}
-C {isource.sym} -440 700 0 0 {name=ipulse_red value="pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)"}
-C {lab_pin.sym} -440 670 0 1 {name=l62 sig_type=std_logic lab=0}
-C {lab_pin.sym} -440 730 0 1 {name=l63 sig_type=std_logic lab=vc_red}
-C {vsource.sym} -320 700 0 0 {name=vwell_red value="0"}
-C {lab_pin.sym} -320 670 0 1 {name=l64 sig_type=std_logic lab=we_red}
-C {lab_pin.sym} -320 730 0 1 {name=l65 sig_type=std_logic lab=well_red}
+C {lab_pin.sym} 420 -100 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -80 0 0 {name=l56 sig_type=std_logic lab=we_red}
+C {lab_pin.sym} 420 -60 0 0 {name=l57 sig_type=std_logic lab=vcas_red}
+C {lab_pin.sym} 420 -40 0 0 {name=l58 sig_type=std_logic lab=vc_red}
+C {lab_pin.sym} 420 -20 0 0 {name=l59 sig_type=std_logic lab=vpre_red}
+C {lab_pin.sym} 420 0 0 0 {name=l60 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 420 20 0 0 {name=l61 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 420 40 0 0 {name=l62 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 420 60 0 0 {name=l63 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 420 80 0 0 {name=l64 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 420 100 0 0 {name=l65 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 420 120 0 0 {name=l66 sig_type=std_logic lab=t4}
+C {isource.sym} -200 700 0 0 {name=ipulse_red value="pwl(0 0 12u 0 12.01u 2n 19.5u 2n 19.51u 0)"}
+C {lab_pin.sym} -200 670 0 1 {name=l67 sig_type=std_logic lab=0}
+C {lab_pin.sym} -200 730 0 1 {name=l68 sig_type=std_logic lab=vc_red}
+C {vsource.sym} -80 700 0 0 {name=vwell_red value="0"}
+C {lab_pin.sym} -80 670 0 1 {name=l69 sig_type=std_logic lab=we_red}
+C {lab_pin.sym} -80 730 0 1 {name=l70 sig_type=std_logic lab=well_red}
 C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value="
 .param vdd=3.3
 .param trel=10u
@@ -100,10 +107,10 @@ C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value="
 
 * frame high until trel, 10 ns edges
 
-* oxidation channel, cascode held off, trim code 7
+* oxidation channel, cascode held off, trim code 15
 * 15 fC swing after release
 
-* reduction channel, cascode held off, trim code 7
+* reduction channel, cascode held off, trim code 15
 
 * the extraction has no well-to-substrate diode, so the cascode's n-well
 * (drawn 12.82 x 3.24 um, tied to we) gets the kit's nearest model here
@@ -144,7 +151,7 @@ echo swing_red_mv = $&red_swing
 echo charge_ox_signed_afc = $&ox_q
 echo charge_red_signed_afc = $&red_q
 
-* node capacitance at code 7 in this run, from the pulse
+* node capacitance at code 15 in this run, from the pulse
 let ox_ff = 15/(ox_pulse_start - ox_pulse_end)
 let red_ff = 15/(red_pulse_end - red_pulse_start)
 

@@ -76,7 +76,7 @@ Each term of the plan is converted to error at 20 pA, where the swing is 75 mV a
 
 The trim terms are capacitance errors and apply at every current, so the 600 nA sum holds them as well. Both sums are held to 7.8 %. The noise error of one conversion is printed beside the 20 pA sum and never in it, because sign-off judges noiseless transients. It reads "not computed: needs the OTA" until the OTA and the noise bench exist.
 
-`trim_step` is the mean step (the span over 15 codes), not the largest, so the trim term is half the mean step. The largest step is not measured yet.
+`trim_step` is the largest step between adjacent codes at 20 nA, over all 32 codes of the five-bit trim, so the trim term is half the largest step. Before commit c6770f2 the row held the mean step (the span over 15 codes), and the budget tables below that predate it were computed from the mean.
 
 ## Budget per corner
 
@@ -90,7 +90,7 @@ From `signoff run signoff/frontend.toml` and `make budget` on commit 5675f66. Ea
 | Reset charge | 0.210 % (0.0315 fC) | 0.219 % (0.0329 fC) | 0.358 % (0.0537 fC) |
 | Leakage | 0.123 % (0.0247 pA) | 0.072 % (0.0143 pA) | 11.630 % (2.326 pA) |
 | Wake-up charge | 0.750 % | 0.750 % | 0.750 % |
-| Trim step | 0.972 % (1.944 %) | 0.985 % (1.970 %) | 0.956 % (1.913 %) |
+| Trim step | 0.628 % (1.256 %) | 0.598 % (1.195 %) | 0.659 % (1.318 %) |
 | Calibration quantisation | 0.800 % | 0.800 % | 0.800 % |
 | Cascode output conductance | 0.500 % | 0.500 % | 0.500 % |
 | Sum at 20 pA | 6.605 % | 6.576 % | 18.244 %, over |
