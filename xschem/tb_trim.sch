@@ -91,24 +91,6 @@ C {lab_pin.sym} 420 60 0 0 {name=l61 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 420 80 0 0 {name=l62 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 420 100 0 0 {name=l63 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 420 120 0 0 {name=l64 sig_type=std_logic lab=t4}
-C {isource.sym} -320 700 0 0 {name=if value="0"}
-C {lab_pin.sym} -320 670 0 1 {name=l65 sig_type=std_logic lab=$code}
-C {lab_pin.sym} -320 730 0 1 {name=l66 sig_type=std_logic lab=eq}
-C {isource.sym} -200 700 0 0 {name=if value="15"}
-C {lab_pin.sym} -200 670 0 1 {name=l67 sig_type=std_logic lab=$code}
-C {lab_pin.sym} -200 730 0 1 {name=l68 sig_type=std_logic lab=eq}
-C {isource.sym} -80 700 0 0 {name=if value="31"}
-C {lab_pin.sym} -80 670 0 1 {name=l69 sig_type=std_logic lab=$code}
-C {lab_pin.sym} -80 730 0 1 {name=l70 sig_type=std_logic lab=eq}
-C {isource.sym} 40 700 0 0 {name=if value="0"}
-C {lab_pin.sym} 40 670 0 1 {name=l71 sig_type=std_logic lab=$code}
-C {lab_pin.sym} 40 730 0 1 {name=l72 sig_type=std_logic lab=eq}
-C {isource.sym} -800 850 0 0 {name=if value="15"}
-C {lab_pin.sym} -800 820 0 1 {name=l73 sig_type=std_logic lab=$code}
-C {lab_pin.sym} -800 880 0 1 {name=l74 sig_type=std_logic lab=eq}
-C {isource.sym} -680 850 0 0 {name=if value="31"}
-C {lab_pin.sym} -680 820 0 1 {name=l75 sig_type=std_logic lab=$code}
-C {lab_pin.sym} -680 880 0 1 {name=l76 sig_type=std_logic lab=eq}
 C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value="
 .param vdd=3.3
 .param trel=1u
@@ -149,12 +131,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let red_fast_ff = 1e15*20n*(red_t2 - red_t1)/0.95
   echo ox_code\{$code\}_fast_ff = $&ox_fast_ff
   echo red_code\{$code\}_fast_ff = $&red_fast_ff
+  if $code eq 0
     set ox_low = $&ox_fast_ff
     set red_low = $&red_fast_ff
   end
+  if $code eq 15
     set ox_mid = $&ox_fast_ff
     set red_mid = $&red_fast_ff
   end
+  if $code eq 31
     set ox_high = $&ox_fast_ff
     set red_high = $&red_fast_ff
   end
@@ -162,12 +147,15 @@ end
 
 * the slow 20 pA runs at the ends and the middle only
 foreach code 0 15 31
+  if $code eq 0
     set ox_fast = $ox_low
     set red_fast = $red_low
   end
+  if $code eq 15
     set ox_fast = $ox_mid
     set red_fast = $red_mid
   end
+  if $code eq 31
     set ox_fast = $ox_high
     set red_fast = $red_high
   end
