@@ -80,23 +80,23 @@ The trim terms are capacitance errors and apply at every current, so the 600 nA 
 
 ## Budget per corner
 
-From `signoff run signoff/frontend.toml` and `make budget` on commit 5675f66. Each measured entry is the worse of the two channels, with its figure in parentheses.
+From `signoff run signoff/frontend.toml` and `make budget` on commit 49ff9ff, the five-bit trim with the n-wells of `integrator_ox` on `vpre`. Each measured entry is the worse of the two channels, with its figure in parentheses.
 
 | Term | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Clock quantisation | 1.000 % | 1.000 % | 1.000 % |
 | Comparator offset | 1.500 % | 1.500 % | 1.500 % |
 | Net kickback | 0.750 % | 0.750 % | 0.750 % |
-| Reset charge | 0.210 % (0.0315 fC) | 0.219 % (0.0329 fC) | 0.358 % (0.0537 fC) |
-| Leakage | 0.123 % (0.0247 pA) | 0.072 % (0.0143 pA) | 11.630 % (2.326 pA) |
+| Reset charge | 0.209 % (0.0314 fC) | 0.219 % (0.0329 fC) | 0.362 % (0.0543 fC) |
+| Leakage | 0.108 % (0.0217 pA) | 0.056 % (0.0113 pA) | 11.773 % (2.355 pA) |
 | Wake-up charge | 0.750 % | 0.750 % | 0.750 % |
-| Trim step | 0.628 % (1.256 %) | 0.598 % (1.195 %) | 0.659 % (1.318 %) |
+| Trim step | 0.628 % (1.256 %) | 0.615 % (1.230 %) | 0.659 % (1.318 %) |
 | Calibration quantisation | 0.800 % | 0.800 % | 0.800 % |
 | Cascode output conductance | 0.500 % | 0.500 % | 0.500 % |
-| Sum at 20 pA | 6.605 % | 6.576 % | 18.244 %, over |
-| Sum at 600 nA | 6.008 % | 6.021 % | 6.004 % |
+| Sum at 20 pA | 6.246 % | 6.191 % | 18.094 %, over |
+| Sum at 600 nA | 5.664 % | 5.651 % | 5.707 % |
 
-fast_hot misses the budget by 10.44 %. The excess is the leakage of `integrator_red`, 11.630 % against the plan's 0.75 %, almost all of it the current of the reduction cascode's n-well to the substrate (the `reset_leak` row, described in `doc/integrators.md`). The `trim` row, which compares the capacitance at 20 nA and at 20 pA, reads up to 0.81 % at fast_hot. A code set at 20 nA carries that difference into a 20 pA reading, and no term of the plan holds it.
+fast_hot misses the budget by 10.29 %. The excess is the leakage of `integrator_red`, 11.773 % against the plan's 0.75 %, almost all of it the current of the reduction cascode's n-well to the substrate (the `reset_leak` row, described in `doc/integrators.md`). The `trim` row, which compares the capacitance at 20 nA and at 20 pA, reads up to 0.86 % at fast_hot. A code set at 20 nA carries that difference into a 20 pA reading, and no term of the plan holds it.
 
 ## Running the budget
 
