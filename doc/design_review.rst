@@ -20,9 +20,9 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - No park switch. The OTA and cascode loops run through power-down at one fixed bias. The integrators have no switch between the electrode and the cascode source.
      - Needs the conversion bench at 20 pA started 20 us after ``pd`` falls, and the power-down bench. Neither is built.
    * - R3
-     - integrators done, ``trim`` row missed at fast_hot, channel open
+     - integrators done, channel open
      - Deselected trim units are held cut off over the whole swing. ``integrator_ox`` switches each trim group's bottom plate to ``vpre`` with an sg13_hv_pmos whose n-well is on ``vpre``, and ``integrator_red`` with an sg13_hv_nmos of 2 um length. Each group's bottom plates form their own metal5 sheet clear of the ``vss`` metal, so a deselected group leaves a fixed share of its value on the node, the same at both swings. A deselected plate floats and follows the node. In the oxidation channel the pmos keeps its gate at ``vdd`` and its junctions reverse biased anywhere in the 1 V swing below 2.0 V, and in the reduction channel the nmos keeps a gate-source voltage of -0.2 V or less while the plate rises above ``vpre_red``. The trim has five bits, the lowest a single unit of half the weight of the next, so that every step of the four binary groups is split in two and the largest step stays near half of the four-bit step.
-     - ``trim`` rows on the extracted integrators at typical, slow_cold and fast_hot with 15 fF reserved on each node, and the ``trim`` bench at the five crossings (commit c6770f2, ``doc/integrators.md``). The 20 nA and 20 pA capacitances agree within 0.27 % (typical) and 0.65 % (slow_cold) at codes 0, 15 and 31, but ``integrator_ox`` reads 1.34 % at code 0 at fast_hot, with all five groups floating. The largest step between adjacent codes is 1.35 % or less and the span 28.5 % or more at all eight corners.
+     - ``trim`` rows on the extracted integrators at typical, slow_cold and fast_hot with 15 fF reserved on each node (``signoff run signoff/frontend.toml``, commit 49ff9ff, ``doc/integrators.md``). The 20 nA and 20 pA capacitances agree within 0.64 % (typical), 0.25 % (slow_cold) and 0.86 % (fast_hot) at codes 0, 15 and 31, the largest step between adjacent codes is 1.32 % or less and the span 28.6 % or more. The fast_hot agreement rests on the round-off of the kit's MIM series resistor (``parcel:trim:fast_hot_accuracy``). On commit c6770f2, with the oxidation n-wells on ``vdd``, ``integrator_ox`` read 1.34 % at code 0 at fast_hot, which moving the wells to ``vpre`` and narrowing the trim switches to 0.3 um cured.
    * - R4
      - integrators done, channel open
      - The reduction cascode sits in its own n-well tied to its source, the electrode.
@@ -30,7 +30,7 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
    * - R5
      - integrators built, leakage row open
      - Reduction node reset to 0.2 V (``vpre_red``). Reset switches 0.3/1 um. The dummies (0.2/0.6 um pmos, 0.2/0.5 um nmos) are smaller than half size, because a 10 ns edge leaves about a third of the channel charge on the node rather than half. The sizes were chosen by a sweep of the schematic and checked on the extracted cells.
-     - ``reset_charge`` and ``reset_leak`` rows on the extracted integrators at typical, slow_cold and fast_hot, and the hot crossings in ``make crossings``. Equation 3.9 is compared with the bare switch in ``doc/integrators.md``. ``reset_charge`` is met everywhere. ``reset_leak`` misses at fast_hot and the hot crossings from the reduction cascode's drain edge (0.58 pA against 0.15 pA) and stands in ``signoff/pending``.
+     - ``reset_charge`` and ``reset_leak`` rows on the extracted integrators at typical, slow_cold and fast_hot, and the hot crossings in ``make crossings``. Equation 3.9 is compared with the bare switch in ``doc/integrators.md``. ``reset_charge`` is met everywhere. ``reset_leak`` misses at fast_hot and the hot crossings from the reduction cascode's n-well to the substrate (2.35 pA against 0.15 pA, R16) and stands in ``signoff/pending``.
    * - R6
      - generator done, bench open
      - Ramps follow the quadratic to 760.8 us and then run straight to 2.02 V (0.18 V) at 767.8 us, past the capacitor start level (R15). ``analysis/ramps.tcl`` writes them within 10 uV of the formula.
@@ -46,7 +46,7 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
    * - R9
      - integrators done
      - One calibration conversion, short runs, edge-only clock, a measured table of runs.
-     - ``integrate`` bench (780 us at 20 pA on both integrators) timed in ``doc/runtimes.md``, with the whole CI run.
+     - ``integrate`` bench (780 us at 20 pA on both integrators) timed in ``doc/runtimes.md``, with the whole CI run. The ``reset``, ``trim`` and ``integrate`` benches are xschem testbenches (``xschem/tb_*.sch``) that ``make benches`` netlists.
    * - R10
      - open
      - Superseded by R12. The noise bench keeps the double layer and leaves out only the series resistor's own noise, which the datasheet states beside the row.
