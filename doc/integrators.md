@@ -58,6 +58,8 @@ The sign-off simulates the kit extraction of each cell (Magic, through `signoff 
 
 ## Benches
 
+The benches are xschem testbenches, `xschem/tb_reset.sch`, `xschem/tb_trim.sch` and `xschem/tb_integrate.sch`, with the sources and cells drawn as instances and the analysis and measures as a code block. `make benches` netlists them into `build/benches`, where `signoff/frontend.toml` takes its decks. The netlisted decks gave the figures of the hand-written decks they replaced to the last printed digit on one corner each: `integrate` at typical (76.186 mV and 75.523 mV, commit 1aec72c), `reset` at fast_hot (2.33 pA and 0.054 fC, commit c4a6073) and `trim` at typical, slow_cold and fast_hot (0.643 %, 0.247 % and 0.856 %, commit 49ff9ff).
+
 | Bench | Conditions | Figures |
 |---|---|---|
 | `reset` | trim code 15, cascode held off with its gate 0.3 V beyond its source, `frame` falls at 10 us, a 2 nA pulse of 7.5 us then makes the 75 mV swing, the kit's `ddnwpsub` diode from `we_red` to `vss` with the drawn well's 41.54 um2 and 32.12 um | `charge_fc`: charge on `vc` at release, as 200 fF times the step; `node_ff`: node capacitance, the 15 fC of the pulse over its step; `node_pa`: `node_ff` times the slope of `vc` from 25 us to 775 us; `electrode_pa`: average current of the electrode source over the same window; `well_red_pa`: current of the well diode; `leak_pa`: magnitude of `node_pa` less `electrode_pa` |
