@@ -108,19 +108,19 @@ The well diode, by the same deck with the diode added, carries 2.33 pA at fast_h
 
 ## Figures
 
-FIGURES_SOURCE
+The figures below are from `signoff run signoff/frontend.toml` on commit 49ff9ff (extracted cells, merged MIM units, the `trim` bench at abstol 1e-13, the `reset` bench with the well diode), and the crossing column from `make crossings` on the same commit. Each entry is the worse of the two channels.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst crossing |
 |---|---|---|---|---|---|
 | `reset_charge` | 0.11 fC | 0.031 fC | 0.033 fC | 0.054 fC | 0.090 fC (slow_fast_hot) |
-| `reset_leak` | 0.15 pA | 0.009 pA | 0.001 pA | 0.59 pA, missed | 0.59 pA (fast_hot_low), missed |
+| `reset_leak` | 0.15 pA | 0.022 pA | 0.011 pA | 2.35 pA, missed | 2.36 pA (slow_fast_hot), missed |
 | `trim` | 1 % | 0.64 % | 0.25 % | 0.86 % | 0.87 % (fast_hot_passives_high) |
 | `trim_low` | 200 fF at most | 177.0 fF | 189.5 fF | 164.6 fF | 189.3 fF (fast_hot_passives_high) |
 | `trim_high` | 200 fF at least | 237.4 fF | 255.6 fF | 219.2 fF | 219.2 fF (fast_hot_low) |
 | `trim_span` | 28 % at least | 29.24 % | 29.81 % | 28.60 % | 28.53 % (slow_cold_passives_low) |
 | `trim_step` | 2 % at most | 1.256 % | 1.230 % | 1.318 % | 1.346 % (slow_cold_passives_low) |
 
-The worse channel of `reset_charge`, the span and the step is `integrator_red`, whose cell the commit leaves as it was, except the step at slow_cold, which is the step of `integrator_ox` from code 24 to 25. The worse channel of `reset_leak` is `integrator_red` too, except at typical, where `integrator_ox` reads 8.8 fA. The largest step of `integrator_red` is from code 15 to 16 at every corner, where bit 4 replaces bits 0 to 3. In `integrator_ox` it is the half unit itself (code 0 to 1, 1.196 % at typical) or the step from 24 to 25. The smallest step is 0.29 % or more at the binding corners and the crossings, so both cells are monotonic. The node capacitance at code 15 is 206 to 207 fF at typical, 222 fF at slow_cold and 191 fF at fast_hot with the reserve, so the code that gives 200 fF lies between 2 and 25 at every corner. The span of `integrator_ox` is 29.81 % at typical, 30.36 % at slow_cold and 29.17 % at fast_hot.
+The worse channel of `reset_charge`, the span and the step is `integrator_red`, whose cell the commit leaves as it was, except the step at slow_cold, which is the step of `integrator_ox` from code 24 to 25. The worse channel of `reset_leak` is `integrator_red` too, at every corner. The largest step of `integrator_red` is from code 15 to 16 at every corner, where bit 4 replaces bits 0 to 3. In `integrator_ox` it is the half unit itself (code 0 to 1, 1.196 % at typical) or the step from 24 to 25. The smallest step is 0.29 % or more at the binding corners and the crossings, so both cells are monotonic. The node capacitance at code 15 is 206 to 207 fF at typical, 222 fF at slow_cold and 191 fF at fast_hot with the reserve, so the code that gives 200 fF lies between 2 and 25 at every corner. The span of `integrator_ox` is 29.81 % at typical, 30.36 % at slow_cold and 29.17 % at fast_hot.
 
 At typical, fast_hot and every crossing but slow_cold_passives_low the worst `trim` figure is `integrator_ox` at code 15 or 31, where its 20 pA capacitance reads 0.42 % to 0.87 % below its 20 nA capacitance. At code 0, where all five groups float, it reads 0.33 % at typical, 0.22 % at slow_cold and 0.59 % at fast_hot. The cold crossing fast_slow_cold, where no junction leaks, reads 0.82 %, so the figure at abstol 1e-13 is held up by the round-off of the kit's 55 mOhm MIM series resistor on `vc` at 2 V (see Simulation of the extracted cells), and not by leakage. The margin at fast_hot is 0.14 %, short of the 0.2 % that a figure moving with the tolerance needs.
 

@@ -34,7 +34,7 @@ The build, test and sign-off steps below were timed again from an empty `build/`
 | `integrate` | slow_cold | 3.1 | 3.1 |
 | `integrate` | fast_hot | 4.1 | 4.7 |
 
-The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. From commit c6770f2 the `trim` bench runs 32 conversions at 20 nA (about 3 s each) beside its three at 20 pA, and it has not been timed again on an idle machine. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 30 s for one 20 pA conversion of the whole front end (R21). The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners, one after another) took 580 s of wall time.
+The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. From commit c6770f2 the `trim` bench runs 32 conversions at 20 nA (about 3 s each) beside its three at 20 pA, and it has not been timed again on an idle machine. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 30 s for one 20 pA conversion of the whole front end (R21). The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners, one after another) took 580 s of wall time on commit 856b6fc and 1,136 s on commit 49ff9ff, whose `trim` bench runs all 32 codes at 20 nA.
 
 A whole sign-off runs nine bench runs and two planted faults.
 
