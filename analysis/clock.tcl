@@ -108,18 +108,7 @@ proc write_clock {name path {delay 0.0}} {
 
 if {[run_as_command]} {
     run_command clock {
-        if {[llength $argv] < 2 || [llength $argv] > 3} {
-            error "usage: clock.tcl ox|red FILE ?DELAY?"
-        }
-        lassign $argv name path delay
-        ramp_setting $name flat
-        if {$delay eq ""} {
-            set delay 0
-        }
-        set delay [read_number $delay delay]
-        if {$delay < 0} {
-            error "delay must not be negative"
-        }
+        lassign [pwl_arguments clock.tcl $argv] name path delay
         set count [write_clock $name $path $delay]
         puts "clock $name: $count edges to [expr {$clock_stop * $clock_tick * 1e6}] us"
         puts "from (us)  to (us)  period (ns)  edges"

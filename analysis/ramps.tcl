@@ -105,20 +105,26 @@ proc write_ramp {name path {delay 0.0} {segments {}}} {
     return [expr {[llength $points] / 2}]
 }
 
+# the command form of the PWL writers: ox|red FILE ?DELAY?
+proc pwl_arguments {program arguments} {
+    if {[llength $arguments] < 2 || [llength $arguments] > 3} {
+        error "usage: $program ox|red FILE ?DELAY?"
+    }
+    lassign $arguments name path delay
+    ramp_setting $name flat
+    if {$delay eq ""} {
+        set delay 0
+    }
+    set delay [read_number $delay delay]
+    if {$delay < 0} {
+        error "delay must not be negative"
+    }
+    return [list $name $path $delay]
+}
+
 if {[run_as_command]} {
     run_command ramps {
-        if {[llength $argv] < 2 || [llength $argv] > 3} {
-            error "usage: ramps.tcl ox|red FILE ?DELAY?"
-        }
-        lassign $argv name path delay
-        ramp_setting $name flat
-        if {$delay eq ""} {
-            set delay 0
-        }
-        set delay [read_number $delay delay]
-        if {$delay < 0} {
-            error "delay must not be negative"
-        }
+        lassign [pwl_arguments ramps.tcl $argv] name path delay
         set count [write_ramp $name $path $delay]
         puts "ramp $name: $count points, within [expr {$ramp_pwl_error * 1e6}] uV of the formula"
     }
