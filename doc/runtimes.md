@@ -36,7 +36,7 @@ The build, test and sign-off steps below were timed again from an empty `build/`
 
 The `trim` rows are the ngspice run alone at abstol 1e-13, timed with `time` on the deck that signoff wrote. From commit c6770f2 the `trim` bench runs 32 conversions at 20 nA (about 3 s each) beside its three at 20 pA, and it has not been timed again on an idle machine. The 780 us integration of 20 pA on both extracted integrators (`integrate`, R9) takes about 4 core-seconds, against the plan's 30 s for one 20 pA conversion of the whole front end (R21). The bench times include signoff's own set-up of about half a second. `make crossings` (three benches at five corners, one after another) took 580 s of wall time on commit 856b6fc and 1,136 s on commit 49ff9ff, whose `trim` bench runs all 32 codes at 20 nA.
 
-A whole sign-off runs nine bench runs and two planted faults.
+A whole sign-off runs nine bench runs and two planted faults. From commit 49ff9ff the `trim` bench runs all 32 codes at 20 nA, and a whole `signoff run signoff/frontend.toml` took 215 s of wall time on 8 cores there, against 102 s before.
 
 | CI run of a clean clone (`.ci/run`, empty `HOME`) | Commit | Wall (s) | Core-seconds |
 |---|---|---|---|
@@ -44,6 +44,8 @@ A whole sign-off runs nine bench runs and two planted faults.
 | 2 cores (`taskset -c 0,1`) | 856b6fc | 217.7 | 333.6 |
 | 8 cores | 7c6851b | 176.5 | 405.2 |
 | 2 cores (`taskset -c 0,1`) | 7c6851b | 236.6 | 356.6 |
+| 8 cores | 24a62ed | 317.8 | 810.4 |
+| 2 cores (`taskset -c 0,1`) | 24a62ed | 548.4 | 857.4 |
 
 | Hand sizing (`make sizing`, commit 0fb0485, outside CI) | Wall (s) | Core-seconds |
 |---|---|---|
