@@ -196,7 +196,7 @@ proc check_centroid {path args} {
     } trap {CHECK_CENTROID OFF} {message} {
         lassign $message report reason
         foreach line $report {
-            puts "check_centroid $line"
+            puts "check_centroid figure: $line"
         }
         return -code error "check_centroid $cell: FAIL $reason"
     } on error {message} {
@@ -211,22 +211,13 @@ proc check_centroid {path args} {
         units {*}$units
     }
     foreach line $report {
-        puts "check_centroid $line"
+        puts "check_centroid figure: $line"
     }
     return "check_centroid $cell: pass"
 }
 
-# arguments come in the environment and the verdict on a marked line, so a
-# script error that Magic swallows never reads as a pass
+# arguments from the wrapper, in the environment
 proc check_centroid::batch {} {
-    set cell [file rootname [file tail $::env(CHECK_CENTROID_MAG)]]
-    if {[catch {check_centroid $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)} verdict]} {
-        if {![string match "check_centroid *: FAIL *" $verdict]} {
-            set verdict "check_centroid $cell: FAIL [lindex [split $verdict \n] 0]"
-        }
-        puts "check_centroid verdict: $verdict"
-        exit 1
-    }
-    puts "check_centroid verdict: $verdict"
-    exit 0
+    magic_check::verdict check_centroid $::env(CHECK_CELL) \
+        {check_centroid $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)}
 }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] magic_check.tcl]
+
 namespace eval check_ring {
     variable ring_types
     set ring_types(p) {psd psc hvpsd hvpsc ptap ptapc hvptap hvptapc}
@@ -529,9 +531,7 @@ proc check_ring {args} {
     return "check_ring $cell: pass"
 }
 
-# The wrapper passes its arguments in the environment and takes the verdict
-# from the marked line, so a script error that Magic swallows never reads as
-# a pass.
+# arguments from the wrapper, in the environment
 proc check_ring::batch {} {
     set arguments {}
     if {$::env(CHECK_RING_TYPE) eq "n"} {
@@ -539,14 +539,5 @@ proc check_ring::batch {} {
     }
     lappend arguments $::env(CHECK_RING_MAG) $::env(CHECK_RING_SUPPLY) \
             {*}$::env(CHECK_RING_INSTANCES)
-    set cell [file rootname [file tail $::env(CHECK_RING_MAG)]]
-    if {[catch {check_ring {*}$arguments} verdict]} {
-        if {![string match "check_ring *: FAIL *" $verdict]} {
-            set verdict "check_ring $cell: FAIL [lindex [split $verdict \n] 0]"
-        }
-        puts "check_ring verdict: $verdict"
-        exit 1
-    }
-    puts "check_ring verdict: $verdict"
-    exit 0
+    magic_check::verdict check_ring $::env(CHECK_CELL) {check_ring {*}$arguments}
 }

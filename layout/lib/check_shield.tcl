@@ -199,19 +199,8 @@ proc check_shield {path net ground} {
     return "check_shield $cell: pass"
 }
 
-# The wrapper passes its arguments in the environment and takes the verdict
-# from the marked line, so a script error that Magic swallows never reads as
-# a pass.
+# arguments from the wrapper, in the environment
 proc check_shield::batch {} {
-    set path $::env(CHECK_SHIELD_MAG)
-    set cell [file rootname [file tail $path]]
-    if {[catch {check_shield $path $::env(CHECK_SHIELD_NET) $::env(CHECK_SHIELD_GROUND)} verdict]} {
-        if {![string match "check_shield *: FAIL *" $verdict]} {
-            set verdict "check_shield $cell: FAIL [lindex [split $verdict \n] 0]"
-        }
-        puts "check_shield verdict: $verdict"
-        exit 1
-    }
-    puts "check_shield verdict: $verdict"
-    exit 0
+    magic_check::verdict check_shield $::env(CHECK_CELL) \
+        {check_shield $::env(CHECK_SHIELD_MAG) $::env(CHECK_SHIELD_NET) $::env(CHECK_SHIELD_GROUND)}
 }
