@@ -21,6 +21,11 @@ namespace eval budget {
     variable offset_mv 1.1
     variable kickback_fc 0.11
     variable wakeup_fc 0.11
+
+    # loop amplifiers as designed (doc/loops.md): dc gain and input noise
+    # over 1 Hz to 1.25 kHz in uV rms, typical
+    variable ota_gain {ox 102 red 199}
+    variable ota_noise_uv {ox 51.5 red 33.2}
 }
 
 proc budget::read_values {path} {
@@ -54,6 +59,13 @@ proc budget::read_values {path} {
         }
         if {![string is double -strict $value]} {
             error "$where: cannot parse value '$value' of $row"
+        }
+        if {$row eq "noise"} {
+            if {$unit ne "pA"} {
+                error "$where: noise is in '$unit', expected pA"
+            }
+            dict lappend values noise $corner $value
+            continue
         }
         if {![dict exists $units $row]} {
             continue
@@ -169,6 +181,30 @@ proc budget::terms_600n {values corner} {
         [list "cascode output conductance" $plan "over a 1 V swing" 1.0]]
 }
 
+# band noise of the noise bench beside the 20 pA sum, never in it
+proc budget::noise_line {values corner} {
+    variable ota_gain
+    variable ota_noise_uv
+    variable current_20p
+    set inputs [format "OTA A0 %s and %s, input noise %s and %s uV rms (ox and red)" \
+        [dict get $ota_gain ox] [dict get $ota_gain red] \
+        [dict get $ota_noise_uv ox] [dict get $ota_noise_uv red]]
+    set found {}
+    if {[dict exists $values noise]} {
+        foreach {where value} [dict get $values noise] {
+            if {$where eq $corner} {
+                lappend found $value
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        return "noise (R12), beside the sum: no noise.input_pa at $corner; $inputs"
+    }
+    set worst [lindex [lsort -real -decreasing $found] 0]
+    return [format "noise (R12), beside the sum: %.3g pA over 1 Hz to 1.25 kHz, %.3g %% of 20 pA; %s" \
+        $worst [expr {100.0 * $worst / $current_20p}] $inputs]
+}
+
 proc budget::total {terms} {
     set sum 0.0
     foreach term $terms {
@@ -244,7 +280,7 @@ proc budget::main {arguments} {
     foreach corner $corners {
         lassign [dict get $tables $corner] low high
         print_table "$corner at 20 pA" $low
-        puts "  noise of one conversion (R12), beside the sum: not computed: needs the OTA"
+        puts "  [noise_line $values $corner]"
         puts ""
         print_table "$corner at 600 nA" $high
         puts ""

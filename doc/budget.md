@@ -74,7 +74,7 @@ Each term of the plan is converted to error at 20 pA, where the swing is 75 mV a
 | Calibration quantisation | 0.8 % | 0.8 % | plan |
 | Cascode output conductance | 0.5 % | 1 % | plan |
 
-The trim terms are capacitance errors and apply at every current, so the 600 nA sum holds them as well. Both sums are held to 7.8 %. The noise error of one conversion is printed beside the 20 pA sum and never in it, because sign-off judges noiseless transients. It reads "not computed: needs the OTA" until the OTA and the noise bench exist.
+The trim terms are capacitance errors and apply at every current, so the 600 nA sum holds them as well. Both sums are held to 7.8 %. The noise error of one conversion is printed beside the 20 pA sum and never in it, because sign-off judges noiseless transients. The line gives the `noise` bench's input-referred current over 1 Hz to 1.25 kHz at that corner (the larger of the figures there) as a share of 20 pA, or says that the figures hold none. Beside it stand the loop amplifiers' DC gain and input noise, the script's inputs from `doc/loops.md`. The band figure is larger than the noise of one conversion, which averages over 750 us.
 
 `trim_step` is the largest step between adjacent codes at 20 nA, over all 32 codes of the five-bit trim, so the trim term is half the largest step. Before commit c6770f2 the row held the mean step (the span over 15 codes), and the budget tables below that predate it were computed from the mean.
 
