@@ -7,7 +7,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing behavioural clean
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing amplifiers behavioural clean
 
 all: layout netlist benches signoff
 
@@ -146,6 +146,12 @@ sizing:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
 	tclsh analysis/sizing/sizing.tcl build/sizing > build/sizing/tables.md || { tail build/sizing/tables.md; exit 1; }
 	cat build/sizing/tables.md
+
+# loop amplifiers on their schematics, three corners and a widened tail, outside CI
+amplifiers: netlist
+	mkdir -p build/amplifiers
+	tclsh analysis/loops/amplifiers.tcl build/netlist build/amplifiers > build/amplifiers/tables.md || { tail build/amplifiers/tables.md; exit 1; }
+	cat build/amplifiers/tables.md
 
 test-sizing:
 	tests/sizing/run
