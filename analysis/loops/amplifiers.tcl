@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sizing tables.tcl]
+source [file join $here .. sizing loop.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh amplifiers.tcl NETLIST_FOLDER BUILD_FOLDER"
@@ -116,6 +117,10 @@ foreach {corner process temp vdd cap} $corners {
             [si [expr {$lead / 1e6}] 3] [fixed [expr {$rout / $lead}] 2] [fixed [expr {$gm * $lead}] 1] \
             [si [expr {[dict get $values ${channel}_noise_v] * 1e6}] 3]]
     }
+    if {$corner eq "typical"} {
+        set hand [list [dict get $values ox_gm_s] [dict get $values ox_rout_ohm] [dict get $values ox_lead_ohm] \
+            [dict get $values gate_capacitor_f]]
+    }
     lappend supplies [list $corner [si [expr {[dict get $values supply_a] * 1e9}] 3] \
         [si [expr {[dict get $values gate_capacitor_f] * 1e12}] 4]]
     set row [list $corner]
@@ -131,5 +136,11 @@ puts "## Loop amplifiers\n"
 puts [format_table {Channel Corner {Offset at low gate (mV)} {Offset at middle (mV)} {Offset at high gate (mV)} {Gain over the span} {Gm (nS)} {Rout (MOhm)} {Gm Rout} {Lead resistor (MOhm)} {Rout over lead} {Gain above the zero} {Input noise, 1 Hz to 1.25 kHz (uV rms)}} $design]
 puts "\nThe gate levels are 0.9, 1.2 and 1.5 V (ox) and 0.9, 1.3 and 1.7 V (red).\n"
 puts [format_table {Corner {Supply of loop_bias and both amplifiers (nA)} {Gate capacitor (pF)}} $supplies]
+# oxidation loop at 20 nA on 100 nF and 100 Ohm, typical: the cascode's gm, gm + gmb + gds
+# and gate capacitance from the cascode table of doc/sizing.md (gm/Id 21.1, G 0.787, 35.8 fF)
+lassign $hand gm rout lead cg
+set loop [loop_gain $gm $rout $lead $cg 35.8e-15 [expr {21.1 * 20e-9}] [expr {21.1 * 20e-9 / 0.787}] 1e-7 100]
+lassign [phase_margin $loop] margin crossing
+puts [format "\nHand phase margin of the oxidation loop at 20 nA, 100 nF and 100 Ohm, typical: %.1f degrees at %.3g Hz" $margin $crossing]
 puts "\n## Oxidation amplifier with its tail widened\n"
 puts [format_table {Corner {x1} {x3} {x10} {x30}} $faults]
