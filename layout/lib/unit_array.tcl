@@ -128,12 +128,14 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
     variable ::unit_array::gate_pad_half
     dict with rules {}
 
+    # a gate net may also be a drain net (a diode), and then has a track
+    # below and above every row and one bus joining both
     set below [lmap net $gates {if {[incr seen_gate($net)] > 1} continue; set net}]
     set above [concat [list $source] [lmap net $drains {if {[incr seen_drain($net)] > 1} continue; set net}]]
-    set nets [concat $below $above]
-    if {[llength [lsort -unique $nets]] != [llength $nets]} {
-        error "gate, drain and source nets overlap: $nets"
+    if {$source in $below || [llength [lsort -unique $above]] != [llength $above]} {
+        error "source net $source is also a gate or drain net"
     }
+    set nets [lmap net [concat $below $above] {if {[incr seen_net($net)] > 1} continue; set net}]
     set columns [llength [lindex $pattern 0]]
     foreach row $pattern {
         if {[llength $row] != $columns} {
@@ -157,9 +159,11 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
 
         # gate tracks
         set tracks_y {}
+        set gate_tracks [dict create]
         set track_y [expr {$bottom + $track_width / 2.0}]
         foreach net $below {
             lappend tracks_y $net $track_y
+            dict set gate_tracks $net $track_y
             set track_y [expr {$track_y + $track_pitch}]
         }
         set lowest [expr {$bottom + $track_width / 2.0}]
@@ -181,9 +185,11 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
         lappend rows_y [lindex [pin ${prefix}${row}_0 G] 1]
 
         # drain and source tracks
+        set terminal_tracks [dict create]
         set track_y [expr {$device_top + $clearance + $track_width / 2.0}]
         foreach net $above {
             lappend tracks_y $net $track_y
+            dict set terminal_tracks $net $track_y
             set track_y [expr {$track_y + $track_pitch}]
         }
         set highest [expr {$track_y - $track_pitch}]
@@ -206,11 +212,13 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
                 lassign [terminal_via $name $terminal] px py
                 if {$terminal eq "G"} {
                     set end [expr {$lowest - $riser_width / 2.0}]
+                    set track_y [dict get $gate_tracks $net]
                 } else {
                     set end [expr {$highest + $riser_width / 2.0}]
+                    set track_y [dict get $terminal_tracks $net]
                 }
                 wire m2 $riser_width $px $py $px $end
-                via via2 $px [dict get $tracks_y $net]
+                via via2 $px $track_y
             }
         }
         lappend row_tracks $tracks_y
@@ -240,7 +248,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
     # tracks and their buses
     set ends [dict create]
     foreach tracks_y $row_tracks {
-        dict for {net track_y} $tracks_y {
+        foreach {net track_y} $tracks_y {
             rect m3 $track_left [expr {$track_y - $track_width / 2.0}] \
                 $track_right [expr {$track_y + $track_width / 2.0}]
             via via3 [dict get $buses $net] $track_y
