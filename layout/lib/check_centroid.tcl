@@ -61,7 +61,7 @@ proc check_centroid::step {values what} {
     return $step
 }
 
-proc check_centroid::run {path devices scratch} {
+proc check_centroid::run {path devices scratch {array {}}} {
     variable scratch_cell
     set cell [file rootname [file tail $path]]
     if {[llength $devices] == 0} {
@@ -87,6 +87,25 @@ proc check_centroid::run {path devices scratch} {
     load [file rootname $path]
     if {[cellname list self] ne $cell} {
         error "Magic did not load $cell"
+    }
+
+    # Only the units of one array are kept where a prefix is given.  The
+    # others are deleted from the cell in memory, which is never written.
+    if {$array ne ""} {
+        set kept 0
+        foreach instance [cellname list childinst $cell] {
+            if {[string match $array* $instance]} {
+                incr kept
+                continue
+            }
+            select clear
+            select cell $instance
+            delete
+        }
+        select clear
+        if {$kept == 0} {
+            error "no instance of $cell is named $array*"
+        }
     }
     flatten $scratch_cell
     foreach name $cells {
@@ -184,15 +203,21 @@ proc check_centroid::run {path devices scratch} {
     return $report
 }
 
-proc check_centroid {path args} {
+proc check_centroid {args} {
     variable ::check_centroid::scratch_cell
+    set array {}
+    if {[lindex $args 0] eq "-array"} {
+        set array [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    set args [lassign $args path]
     set cell [file rootname [file tail $path]]
     set scratch [file join [pwd] check_centroid.[pid]]
     file delete -force $scratch
     file mkdir $scratch
     set units [units]
     try {
-        set report [check_centroid::run $path $args $scratch]
+        set report [check_centroid::run $path $args $scratch $array]
     } trap {CHECK_CENTROID OFF} {message} {
         lassign $message report reason
         foreach line $report {
@@ -219,5 +244,5 @@ proc check_centroid {path args} {
 # arguments from the wrapper, in the environment
 proc check_centroid::batch {} {
     magic_check::verdict check_centroid $::env(CHECK_CELL) \
-        {check_centroid $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)}
+        {check_centroid -array $::env(CHECK_CENTROID_ARRAY) $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)}
 }

@@ -26,6 +26,15 @@ if {[catch {
     case rows_at_limit units {2 4} rows 3 drains {d0 d1} pattern {{0 0} {1 1} {1 1}}
     case rows_past_limit units {2 6} rows 4 drains {d0 d1} pattern {{0 0} {1 1} {1 1} {1 1}}
 
+    # two arrays in one cell, the second on its own gate above the first
+    start_cell two_arrays
+    set first [mirror_array w 2.0 l 2.0 gate g source vss units {1 1 2 4} drains {d0 d1 d2 d3} prefix first_]
+    set second [mirror_array w 2.0 l 2.0 gate h source vss units {2 2} rows 2 drains {e0 e1} prefix second_ \
+        y [expr {[lindex [dict get $first box] 3] + 2.0}]]
+    label_buses $first
+    label_buses $second
+    finish_cell two_arrays
+
     # left dummy of the row removed
     start_cell missing_dummy
     set array [mirror_array w 2.0 l 2.0 gate g source vss units {1 1 2 4} drains {d0 d1 d2 d3}]
