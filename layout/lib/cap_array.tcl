@@ -350,3 +350,76 @@ proc trim_array {caps args} {
     rect m6 [expr {$strap_end - $hstrap}] [expr {$middle_y - $hstrap}] \
         [expr {$last_x + $hstrap}] [expr {$middle_y + $hstrap}]
 }
+
+namespace eval cap_block {}
+
+# plate, pitch, width and height of a cap_block, plates to plates
+proc cap_block::geometry {size columns rows} {
+    variable ::cap_array::rules
+    set plate [expr {$size + 2 * [dict get $rules plate_enclosure]}]
+    set space [dict get $rules mim_space]
+    set pitch [expr {$plate + $space}]
+    return [dict create plate $plate pitch $pitch \
+        width [expr {$columns * $pitch - $space}] height [expr {$rows * $pitch - $space}]]
+}
+
+# cap_block size S columns C rows R ?x X? ?y Y? ?name cg?
+#
+# The kit's own cap_cmim array, with the lower left corner of its plates at
+# (X, Y).  The generator joins the plates of a column only, so the columns are
+# joined on TopMetal1 across the middle row and on metal5 in every gap between
+# columns.  Returns the box of the plates, the plate size and pitch, and the
+# centres of the columns and rows.
+proc cap_block {args} {
+    variable ::cap_array::rules
+    set options [dict merge {x 0 y 0 name cg} $args]
+    foreach key {size columns rows} {
+        if {![dict exists $options $key]} {
+            error "cap_block needs $key"
+        }
+    }
+    dict with options {}
+    set geometry [cap_block::geometry $size $columns $rows]
+    dict with geometry {}
+    set space [dict get $rules mim_space]
+
+    # the generator centres the array on its own origin
+    device $name cap_cmim 0 0 w $size l $size nx $columns ny $rows
+    lassign [extent $name] x1 y1 x2 y2
+    if {abs($x2 - $x1 - $width) > 0.001} {
+        error "cap_cmim array came out [expr {$x2 - $x1}] um wide, not $width um"
+    }
+    set overhang [expr {($y2 - $y1 - $height) / 2.0}]
+    select cell $name
+    foreach {direction distance} [list e [expr {$x - $x1}] n [expr {$y - $y1 - $overhang}]] {
+        if {$distance == 0} {
+            continue
+        }
+        if {$distance < 0} {
+            set direction [dict get {e w n s} $direction]
+        }
+        move $direction [snap [expr {abs($distance)}]]um
+    }
+    select clear
+
+    set centres_x {}
+    for {set i 0} {$i < $columns} {incr i} {
+        lappend centres_x [expr {$x + $plate / 2.0 + $i * $pitch}]
+    }
+    set centres_y {}
+    for {set j 0} {$j < $rows} {incr j} {
+        lappend centres_y [expr {$y + $plate / 2.0 + $j * $pitch}]
+    }
+
+    # top plates across the middle row, bottom plates in the column gaps
+    set half [expr {[dict get $rules top_width] / 2.0}]
+    set middle [lindex $centres_y [expr {$rows / 2}]]
+    rect m6 [expr {[lindex $centres_x 0] - $half}] [expr {$middle - $half}] \
+        [expr {[lindex $centres_x end] + $half}] [expr {$middle + $half}]
+    for {set i 1} {$i < $columns} {incr i} {
+        set gap_x [expr {$x + $i * $pitch - $space}]
+        rect m5 $gap_x $y [expr {$gap_x + $space}] [expr {$y + $height}]
+    }
+    return [dict create box [list $x $y [expr {$x + $width}] [expr {$y + $height}]] \
+        plate $plate pitch $pitch columns $centres_x rows $centres_y]
+}

@@ -1,0 +1,206 @@
+namespace eval side_channel {
+    # NW.b1 between wells of different nets, with room for a tie below a ring
+    variable gap 4.0
+    variable width 0.4
+    variable pitch 0.8
+}
+
+# stack_arrays TIERS: arrays one above another from y 0, each in its guard ring
+#
+# Each tier is {PROCEDURE OPTIONS NET TYPE}: mirror_array or matched_pair with
+# its options, and the net and type of its ring.  Returns the arrays, each
+# with its ring's outer box (ring), the box of the ring and its well (outline)
+# and the ring's tie {net layer x y}.
+proc stack_arrays {tiers} {
+    variable ::side_channel::gap
+    variable ::guard_ring::well_enclosure
+    set margin [expr {[dict get $::unit_array::rules clearance] + $::guard_ring::width}]
+    set stacked {}
+    set top 0
+    set previous 0
+    foreach tier $tiers {
+        lassign $tier procedure options net type
+        set well [expr {$type eq "n" ? $well_enclosure : 0}]
+        set y 0
+        if {[llength $stacked] > 0} {
+            set y [expr {$top + $previous + $gap + $well + $margin}]
+        }
+        set array [$procedure {*}$options y $y]
+        lassign [enclose_array $array $net $type] outer tie
+        lassign $outer x1 y1 x2 y2
+        dict set array ring $outer
+        dict set array outline [list [expr {$x1 - $well}] [expr {$y1 - $well}] \
+            [expr {$x2 + $well}] [expr {$y2 + $well}]]
+        dict set array tie [concat [list $net] $tie]
+        set top $y2
+        set previous $well
+        lappend stacked $array
+    }
+    return $stacked
+}
+
+# side_channel ARRAYS ORDER: a metal4 trunk for each net of ORDER, from the
+# left, beside the left end of the arrays of stack_arrays
+#
+# Every bus leaves at its top end on metal5 straight to the left, over the
+# array, and drops onto its trunk.  A ring tied through a metal1 tab leaves
+# from the tab in the same way.  Returns net -> {x low high} of each trunk,
+# low and high being the lowest and highest points on it.
+proc side_channel {arrays order} {
+    variable ::side_channel::gap
+    variable ::side_channel::width
+    variable ::side_channel::pitch
+
+    # points on the nets
+    set points {}
+    set left {}
+    foreach array $arrays {
+        dict for {net bus} [dict get $array buses] {
+            lassign $bus bus_x low end
+            lappend points [list $net $bus_x [expr {$end - $width / 2.0}] 4]
+        }
+        lassign [dict get $array tie] net layer tie_x tie_y
+        if {$layer eq "m1"} {
+            lappend points [list $net $tie_x $tie_y 1]
+        }
+        set outline_left [lindex [dict get $array outline] 0]
+        if {$left eq "" || $outline_left < $left} {
+            set left $outline_left
+        }
+    }
+
+    # trunk places
+    set trunks [dict create]
+    set trunk_x [expr {$left - $gap - $width / 2.0 - ([llength $order] - 1) * $pitch}]
+    foreach net $order {
+        dict set trunks $net [list $trunk_x {} {}]
+        set trunk_x [expr {$trunk_x + $pitch}]
+    }
+
+    # stubs
+    foreach point $points {
+        lassign $point net x y level
+        if {![dict exists $trunks $net]} {
+            error "net $net has no trunk in the side channel"
+        }
+        lassign [dict get $trunks $net] trunk_x low high
+        stack $x $y $level 5
+        wire m5 $width $x $y $trunk_x $y
+        stack $trunk_x $y 4 5
+        if {$low eq "" || $y < $low} {
+            set low $y
+        }
+        if {$high eq "" || $y > $high} {
+            set high $y
+        }
+        dict set trunks $net [list $trunk_x $low $high]
+    }
+
+    # trunks
+    set half [expr {$width / 2.0}]
+    dict for {net trunk} $trunks {
+        lassign $trunk trunk_x low high
+        if {$low eq ""} {
+            error "net $net of the side channel reaches no array"
+        }
+        rect m4 [expr {$trunk_x - $half}] [expr {$low - $half}] \
+            [expr {$trunk_x + $half}] [expr {$high + $half}]
+    }
+    return $trunks
+}
+
+# channel_capacitor TRUNKS TOP BOTTOM OPTIONS: a cap_block (OPTIONS) left of
+# the side channel, its top plate tied to the trunk of TOP on TopMetal1 and
+# its bottom plate to the trunk of BOTTOM on metal5
+#
+# Each tie runs straight from a point of its trunk into the last column of
+# plates, so it must land inside a row and clear of the gaps between rows.
+# The block stands as near the middle of the two ties as allows that.
+proc channel_capacitor {trunks top bottom options} {
+    variable ::side_channel::gap
+    variable ::side_channel::width
+    set geometry [cap_block::geometry [dict get $options size] \
+        [dict get $options columns] [dict get $options rows]]
+    set plate [dict get $geometry plate]
+    set pitch [dict get $geometry pitch]
+    set height [dict get $geometry height]
+    set left {}
+    dict for {net trunk} $trunks {
+        set trunk_left [expr {[lindex $trunk 0] - $width / 2.0}]
+        if {$left eq "" || $trunk_left < $left} {
+            set left $trunk_left
+        }
+    }
+
+    # the two nearest points of the trunks
+    lassign [dict get $trunks $top] top_x
+    lassign [dict get $trunks $bottom] bottom_x
+    set best {}
+    foreach top_y [lrange [dict get $trunks $top] 1 2] {
+        foreach bottom_y [lrange [dict get $trunks $bottom] 1 2] {
+            set distance [expr {abs($top_y - $bottom_y)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $top_y $bottom_y]
+            }
+        }
+    }
+    lassign $best distance top_y bottom_y
+
+    # height: each tie at most this far from the centre of its row, which
+    # keeps a TopMetal1 tie inside the top plate contact and a metal5 tie
+    # clear of the gap to the next plate
+    set reach [expr {[dict get $options size] / 2.0 - 1.2}]
+    set ideal [expr {($top_y + $bottom_y - $height) / 2.0}]
+    set block_y {}
+    for {set step 0} {$step <= round($pitch / $::draw::grid)} {incr step} {
+        foreach sign {1 -1} {
+            set y [snap [expr {$ideal + $sign * $step * $::draw::grid}]]
+            set fits 1
+            foreach tie_y [list $top_y $bottom_y] {
+                set offset [expr {$tie_y - $y - $plate / 2.0}]
+                set row [expr {round($offset / $pitch)}]
+                if {$row < 0 || $row >= [dict get $options rows]
+                        || abs($offset - $row * $pitch) > $reach} {
+                    set fits 0
+                }
+            }
+            if {$fits} {
+                set block_y $y
+                break
+            }
+        }
+        if {$block_y ne ""} {
+            break
+        }
+    }
+    if {$block_y eq ""} {
+        error "no place for the capacitor reaches both $top at $top_y and $bottom at $bottom_y"
+    }
+
+    set block [cap_block {*}$options x [expr {$left - $gap - [dict get $geometry width]}] y $block_y]
+    set column_x [lindex [dict get $block columns] end]
+    stack $top_x $top_y 4 6
+    wire m6 [dict get $::cap_array::rules top_width] $top_x $top_y $column_x $top_y
+    wire m5 $width $bottom_x $bottom_y $column_x $bottom_y
+    return $block
+}
+
+# label_trunks TRUNKS PORTS: a port label on the trunk of each of PORTS, in
+# their order, and a plain label on every other trunk, at its lowest point.
+# The plain labels name the inner nets for check_ring and check_centroid.
+proc label_trunks {trunks ports} {
+    foreach net $ports {
+        lassign [dict get $trunks $net] trunk_x low
+        port_label $net m4 $trunk_x $low
+    }
+    dict for {net trunk} $trunks {
+        if {$net in $ports} {
+            continue
+        }
+        lassign $trunk trunk_x low
+        box values [snap [expr {$trunk_x - 0.1}]]um [snap [expr {$low - 0.1}]]um \
+            [snap [expr {$trunk_x + 0.1}]]um [snap [expr {$low + 0.1}]]um
+        label $net c m4
+    }
+    select clear
+}
