@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100
+CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox
 BENCHES := integrate reset trim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -86,6 +86,15 @@ rings: layout
 	layout/check_ring -n build/mag/mirror_14.mag vdd u0_0 u0_1 u0_2 u0_3 u0_4 u0_5 u0_6
 	layout/check_ring build/mag/pair_10.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
 	layout/check_ring build/mag/route_100.mag vss min
+	layout/check_ring build/mag/ota_ox.mag vss load_d2_0_0 load_d2_0_1 load_d2_0_2 load_d2_0_3
+	layout/check_ring -n build/mag/ota_ox.mag tail pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_1_0 pair_1_1 pair_1_2 pair_1_3
+	layout/check_ring -n build/mag/ota_ox.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_0_6
+	layout/check_ring build/mag/ota_ox.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
+	layout/check_ring build/mag/ota_ox.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
+	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e2_0_0 mirror_e2_0_1 mirror_e2_0_2 mirror_e2_0_3 mirror_e2_0_4
+	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e1_0_0 mirror_e1_0_1 mirror_e1_0_2 mirror_e1_0_3
+	layout/check_ring build/mag/ota_ox.mag vss floor_0_0 floor_0_1 floor_0_2
+	layout/check_ring build/mag/ota_ox.mag vss load_d1_0_0 load_d1_0_1 load_d1_0_2 load_d1_0_3
 
 # common centroid of the built arrays
 centroids: layout
@@ -93,6 +102,14 @@ centroids: layout
 	layout/check_centroid build/mag/mirror_11.mag d0 d1
 	layout/check_centroid build/mag/mirror_14.mag d0 d1
 	layout/check_centroid build/mag/pair_10.mag d1 d2
+	layout/check_centroid -array load_d2_ build/mag/ota_ox.mag d2 e2
+	layout/check_centroid -array pair_ build/mag/ota_ox.mag d1 d2
+	layout/check_centroid -array bias_ build/mag/ota_ox.mag tail vr
+	layout/check_centroid -array replica_ build/mag/ota_ox.mag vr x
+	layout/check_centroid -array sink_ build/mag/ota_ox.mag f1 gate
+	layout/check_centroid -array mirror_e2_ build/mag/ota_ox.mag e2 gate
+	layout/check_centroid -array mirror_e1_ build/mag/ota_ox.mag e1 f1
+	layout/check_centroid -array load_d1_ build/mag/ota_ox.mag d1 e1
 
 test-shield:
 	tests/check_shield/run
