@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox
+CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red
 BENCHES := integrate reset trim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -95,6 +95,14 @@ rings: layout
 	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e1_0_0 mirror_e1_0_1 mirror_e1_0_2 mirror_e1_0_3
 	layout/check_ring build/mag/ota_ox.mag vss floor_0_0 floor_0_1 floor_0_2
 	layout/check_ring build/mag/ota_ox.mag vss load_d1_0_0 load_d1_0_1 load_d1_0_2 load_d1_0_3
+	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d2_0_0 mirror_d2_0_1 mirror_d2_0_2 mirror_d2_0_3
+	layout/check_ring build/mag/ota_red.mag vss pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_1_0 pair_1_1 pair_1_2 pair_1_3
+	layout/check_ring build/mag/ota_red.mag vss tail_0_0 tail_0_1 tail_0_2
+	layout/check_ring build/mag/ota_red.mag vss floor_0_0 floor_0_1 floor_0_2
+	layout/check_ring build/mag/ota_red.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
+	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
+	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d1_0_0 mirror_d1_0_1 mirror_d1_0_2 mirror_d1_0_3 mirror_d1_0_4
+	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2
 
 # common centroid of the built arrays
 centroids: layout
@@ -110,6 +118,11 @@ centroids: layout
 	layout/check_centroid -array mirror_e2_ build/mag/ota_ox.mag e2 gate
 	layout/check_centroid -array mirror_e1_ build/mag/ota_ox.mag e1 f1
 	layout/check_centroid -array load_d1_ build/mag/ota_ox.mag d1 e1
+	layout/check_centroid -array mirror_d2_ build/mag/ota_red.mag d2 f1
+	layout/check_centroid -array pair_ build/mag/ota_red.mag d1 d2
+	layout/check_centroid -array replica_ build/mag/ota_red.mag vr x
+	layout/check_centroid -array sink_ build/mag/ota_red.mag f1 gate
+	layout/check_centroid -array mirror_d1_ build/mag/ota_red.mag d1 gate
 
 test-shield:
 	tests/check_shield/run
