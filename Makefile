@@ -86,17 +86,17 @@ rings: layout
 	layout/check_ring -n build/mag/mirror_14.mag vdd u0_0 u0_1 u0_2 u0_3 u0_4 u0_5 u0_6
 	layout/check_ring build/mag/pair_10.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
 	layout/check_ring build/mag/route_100.mag vss min
-	layout/check_ring build/mag/ota_ox.mag vss load_d2_0_0 load_d2_0_1 load_d2_0_2 load_d2_0_3
+	layout/check_ring build/mag/ota_ox.mag vss load_d2_0_0 load_d2_0_1 load_d2_0_2 load_d2_1_0 load_d2_1_1 load_d2_1_2
 	layout/check_ring -n build/mag/ota_ox.mag tail pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_1_0 pair_1_1 pair_1_2 pair_1_3
 	layout/check_ring -n build/mag/ota_ox.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_0_6
 	layout/check_ring build/mag/ota_ox.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
 	layout/check_ring build/mag/ota_ox.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
 	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e2_0_0 mirror_e2_0_1 mirror_e2_0_2 mirror_e2_0_3 mirror_e2_0_4
-	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e1_0_0 mirror_e1_0_1 mirror_e1_0_2 mirror_e1_0_3
+	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e1_0_0 mirror_e1_0_1 mirror_e1_0_2 mirror_e1_1_0 mirror_e1_1_1 mirror_e1_1_2
 	layout/check_ring build/mag/ota_ox.mag vss floor_0_0 floor_0_1 floor_0_2
-	layout/check_ring build/mag/ota_ox.mag vss load_d1_0_0 load_d1_0_1 load_d1_0_2 load_d1_0_3
-	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d2_0_0 mirror_d2_0_1 mirror_d2_0_2 mirror_d2_0_3
-	layout/check_ring build/mag/ota_red.mag vss pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_1_0 pair_1_1 pair_1_2 pair_1_3
+	layout/check_ring build/mag/ota_ox.mag vss load_d1_0_0 load_d1_0_1 load_d1_0_2 load_d1_1_0 load_d1_1_1 load_d1_1_2
+	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d2_0_0 mirror_d2_0_1 mirror_d2_0_2 mirror_d2_1_0 mirror_d2_1_1 mirror_d2_1_2
+	layout/check_ring build/mag/ota_red.mag vss pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_0_4 pair_0_5 pair_1_0 pair_1_1 pair_1_2 pair_1_3 pair_1_4 pair_1_5
 	layout/check_ring build/mag/ota_red.mag vss tail_0_0 tail_0_1 tail_0_2
 	layout/check_ring build/mag/ota_red.mag vss floor_0_0 floor_0_1 floor_0_2
 	layout/check_ring build/mag/ota_red.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10

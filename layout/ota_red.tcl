@@ -7,8 +7,8 @@ if {[catch {
 
     # bottom to top, gate and x near the middle where the capacitor ties
     set arrays [stack_arrays [list \
-        [list mirror_array [concat $pmos {w 0.4 l 30 units {1 1} gate d2 drains {d2 f1} source vdd prefix mirror_d2_}] vdd n] \
-        [list matched_pair [concat $nmos {w 20 l 2 units 2 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] vss p] \
+        [list mirror_array [concat $pmos {w 0.4 l 30 units {1 1} rows 2 gate d2 drains {d2 f1} source vdd prefix mirror_d2_}] vdd n] \
+        [list matched_pair [concat $nmos {w 10 l 2 units 4 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] vss p] \
         [list mirror_array [concat $nmos {w 3 l 10 units {1} gate bn drains {tail} source vss prefix tail_}] vss p] \
         [list mirror_array [concat $nmos {w 0.4 l 20 units {1} gate fl drains {fl} source vss prefix floor_}] vss p] \
         [list mirror_array [concat $nmos {w 1 l 10 units {8 1} gate vr drains {vr x} source vss prefix replica_}] vss p] \
