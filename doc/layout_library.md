@@ -8,6 +8,8 @@ The procedures are in `layout/lib` and are loaded by `layout/lib/cell.tcl`. High
 
 `unit_array` draws the rows. Gates are contacted at the bottom of each unit and go down on metal2 risers to metal3 gate tracks below the row. Drains and sources go up on metal2 risers to metal3 tracks above the row, one track for the common source and one for each drain net. Every riser of a row has the same length whichever track it ends on, and every track runs the whole width of the array. Each net then has a metal4 bus at one side of the array that joins its tracks of all rows, and the buses alternate left and right, so that the two drains of a pair leave at opposite sides by the same length. A dummy has its gate tied to its source by metal1, and both of its diffusions go to the source track, so it is off and LVS drops it as a shorted device.
 
+A gate net may also be one of the drain nets, as in a mirror whose reference unit is a diode. That net then has a gate track below and a drain track above every row, and one bus joins them all.
+
 `unit_array::pattern` chooses the arrangement from the unit count of each device and the number of rows. Sites are taken in point-symmetric pairs, nearest the centre first, and each pair goes to the device with the largest share of its units still unplaced (the larger device on a tie). A device with an even count therefore has its centroid exactly on the centre. A device with an odd count takes the centre site when the array has one. Otherwise two odd devices share the nearest free pair, one unit each side, which leaves each of them half a pitch from the centre divided by its count.
 
 | Units | Rows | Arrangement (device index, bottom row first) |
@@ -52,13 +54,41 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 | `pair_10` | 1,253 um2 |
 | `route_100` | 832 um2 |
 
+## Loop amplifiers
+
+The two amplifiers of the electrode loops, `ota_ox` and `ota_red`, are drawn from these procedures by `layout/ota_ox.tcl` and `layout/ota_red.tcl`. Every pair and mirror group is one array in its own guard ring, and a single device is an array of one unit between two dummies. The units of a group are all of one size, so each mirror ratio is a unit count. The arrays stand one above another, and every bus leaves at its top end on metal5 straight to the left, over its array, to a metal4 trunk of its net in a channel beside the stack. The gate capacitor `cg` (25 units of cap_cmim 23 x 23 um) stands left of the channel, and the trunks of `gate` and `x` are the two nearest it, so that each plate reaches its trunk by a short straight tie. The arrays on `gate` and `x` stand next to each other in the middle of the stack.
+
+| Cell | Built by | Arrays, bottom to top (units) | Project checks |
+|---|---|---|---|
+| `ota_ox` | `layout/ota_ox.tcl` | loads `m3 m3x` (1, 1) in two rows, pmos pair `m1 m2` (two 5/4 um units each, cross-coupled) in an n-well ring on `tail`, `mt` and `mrs` (4, 1 of 0.75/20 um), lead replica `mrr0..7` and `mr` (8, 1), sink `m5 m6a m6b` (2, 4 of 20/0.9 um) on `fl`, mirror `m7 m8a m8b` (1, 2), mirror `m10 m11` (1, 1) in two rows, floor diode `mf`, loads `m4 m4x` (1, 1) in two rows | `check_ring` on each ring, `check_centroid -array` on each array of more than one device |
+| `ota_red` | `layout/ota_red.tcl` | mirror `m4 m7` (1, 1) in two rows, nmos pair `m1 m2` (four 10/2 um units each, in two rows), tail `mt`, floor diode `mf`, lead replica `mrr0..7` and `mr` (8, 1), sink `m5 m6a m6b` (2, 4 of 20/1.2 um) on `fl`, mirror `m3 m8a m8b` (1, 2), `mrs` | as `ota_ox` |
+
+The pmos arrays and the `ota_ox` pair have n+ rings in their n-wells, on `vdd` and on `tail`. The nmos arrays have p+ rings on `vss`, tied through a metal1 tab where `vss` has no bus in the array (the sink and the `ota_red` pair). Every trunk carries a label of its net, a port label for the ports and a plain label for the inner nets, which `check_ring` and `check_centroid` need.
+
+| Procedure | Draws |
+|---|---|
+| `stack_arrays TIERS` | each tier `{PROCEDURE OPTIONS NET TYPE}` as an array in its guard ring, one above another, 4 um apart between rings and wells; returns the arrays with their ring, outline and tie |
+| `side_channel ARRAYS ORDER` | a metal4 trunk for each net of `ORDER` from the left, 0.8 um apart, and a metal5 stub from every bus end and metal1 tab to its trunk; returns each trunk's x and lowest and highest point |
+| `channel_capacitor TRUNKS TOP BOTTOM OPTIONS` | a `cap_block` left of the channel, its top plate tied on TopMetal1 and its bottom plate on metal5 to the two trunks, placed so that both ties land inside a row of plates |
+| `cap_block size columns rows` | the kit's cap_cmim array, whose generator joins only the plates of a column, with the columns joined on TopMetal1 across the middle row and on metal5 in the gaps between columns |
+| `label_trunks TRUNKS PORTS` | a port label on each trunk of `PORTS`, in their order, and a plain label on every other trunk |
+
+`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 7d23ed0 passed all nine cells. The five test cells gave the areas above, and the amplifiers these:
+
+| Cell | Area | Devices matched in LVS | Wiring capacitance |
+|---|---|---|---|
+| `ota_ox` | 53,562 um2 | 27, 6 ports | 1,118 fF |
+| `ota_red` | 51,222 um2 | 23, 7 ports | 766 fF |
+
 ## Centroid check
 
 `layout/check_centroid CELL.mag NET...` takes the drain nets of the devices of an array. It reads every file of the layout with the strict reader of `check_ring`, because Magic reports a damaged file and then carries on. Magic then flattens the cell and extracts it, and the check reads the transistors of the extraction with their positions and nets. A unit belongs to the device whose net is on one of its diffusions, and a unit whose gate and both diffusions are on one net is a dummy. Every other unit fails the check.
 
 The check fails unless every row has a dummy at both ends, the units of every row are evenly spaced at one pitch, every named net has units, and every device's centroid lies within one unit pitch of the centre of all device units, in x and in y separately (the row pitch in y). It prints each device's unit count and centroid offset in um and in pitches, and one verdict line. A missing or damaged file, a layout of another kit, a time-out and a missing Magic all fail.
 
-`make centroids` runs the check on the four test cells, and `make check` runs it with its tests (`tests/check_centroid/run`), whose cases are built by `tests/cases/centroid_cases.tcl`:
+With `-array PREFIX` before the layout, the check keeps only the instances whose names begin with `PREFIX` and deletes the others from the cell in memory before it flattens it, so that one array of a cell of several can be checked. It fails when no instance has that prefix.
+
+`make centroids` runs the check on the four test cells and on every array of more than one device in the two amplifiers, and `make check` runs it with its tests (`tests/check_centroid/run`), whose cases are built by `tests/cases/centroid_cases.tcl`:
 
 | Case | Expected |
 |---|---|
@@ -68,6 +98,9 @@ The check fails unless every row has a dummy at both ends, the units of every ro
 | the same across rows: one pitch off in y over three rows, 1.5 pitch over four rows | pass, fail |
 | the left dummy of a row deleted | fail |
 | a net with no units, a device left out of the net list | fail |
+| `-array` on each of two arrays of one cell (`two_arrays`) | pass |
+| `two_arrays` without `-array`, and `-array` with the nets of the other array | fail |
+| `-array` with a prefix that no instance has, and with no prefix | fail, refused |
 | a missing, garbled, truncated or other-kit layout, a time-out, no Magic on the path | fail |
 
 The centroids of the 1:1:2:4 array are checked against a hand figure in the test. A 2/2 um unit is 2.68 um wide and the units stand 0.6 um apart, so the pitch is 3.28 um. With the row `d3 d2 d3 d0 d1 d3 d2 d3`, `d0` and `d1` sit half a pitch either side of the centre (-1.64 um and +1.64 um) and `d2` and `d3` on it. The check prints exactly these figures.
