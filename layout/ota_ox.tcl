@@ -18,10 +18,11 @@ if {[catch {
         [list mirror_array [concat $nmos {w 0.6 l 60 units {1 1} rows 2 gate d1 drains {d1 e1} source vss prefix load_d1_}] vss p]]]
 
     set trunks [side_channel $arrays {gate x vdd vss vset we bp tail d1 d2 e1 e2 f1 fl vr}]
-    channel_capacitor $trunks gate x {size 23 columns 5 rows 5}
+    set capacitor [channel_capacitor $trunks gate x {size 23 columns 5 rows 5}]
 
-    # ports, in the schematic's order
-    label_trunks $trunks {vdd vss vset we gate bp}
+    # ports, in the schematic's order, at the foot of the cell
+    set foot [expr {min([lindex [dict get $capacitor box] 1], [lindex [dict get [lindex $arrays 0] outline] 1]) - 1.0}]
+    label_trunks $trunks {vdd vss vset we gate bp} $foot
 
     finish_cell ota_ox
     foreach array $arrays {

@@ -17,10 +17,11 @@ if {[catch {
         [list mirror_array [concat $pmos {w 0.5 l 20 units {1} gate bp drains {vr} source vdd prefix bias_}] vdd n]]]
 
     set trunks [side_channel $arrays {gate x vdd vss vset we bp bn tail d1 d2 f1 fl vr}]
-    channel_capacitor $trunks gate x {size 23 columns 5 rows 5}
+    set capacitor [channel_capacitor $trunks gate x {size 23 columns 5 rows 5}]
 
-    # ports, in the schematic's order
-    label_trunks $trunks {vdd vss vset we gate bp bn}
+    # ports, in the schematic's order, at the foot of the cell
+    set foot [expr {min([lindex [dict get $capacitor box] 1], [lindex [dict get [lindex $arrays 0] outline] 1]) - 1.0}]
+    label_trunks $trunks {vdd vss vset we gate bp bn} $foot
 
     finish_cell ota_red
     foreach array $arrays {

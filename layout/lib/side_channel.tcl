@@ -185,12 +185,19 @@ proc channel_capacitor {trunks top bottom options} {
     return $block
 }
 
-# label_trunks TRUNKS PORTS: a port label on the trunk of each of PORTS, in
-# their order, and a plain label on every other trunk, at its lowest point.
+# label_trunks TRUNKS PORTS ?EDGE?: a port label on the trunk of each of
+# PORTS, in their order, and a plain label on every other trunk at its lowest
+# point.  With EDGE the port trunks run on down to that height, where their
+# labels stand, so that the cell above can reach them from below the stack.
 # The plain labels name the inner nets for check_ring and check_centroid.
-proc label_trunks {trunks ports} {
+proc label_trunks {trunks ports {edge {}}} {
+    variable ::side_channel::width
     foreach net $ports {
         lassign [dict get $trunks $net] trunk_x low
+        if {$edge ne ""} {
+            wire m4 $width $trunk_x $low $trunk_x $edge
+            set low $edge
+        }
         port_label $net m4 $trunk_x $low
     }
     dict for {net trunk} $trunks {
