@@ -5,7 +5,9 @@ if {[catch {
     set nmos {device sg13_hv_nmos}
     set pmos {device sg13_hv_pmos}
 
-    # bottom to top, gate and x near the middle where the capacitor ties
+    # Bottom to top, gate and x near the middle where the capacitor ties.  The
+    # tail mt is drawn as four units of the size of mrs, so that the two are
+    # one 4:1 mirror of bp.
     set arrays [stack_arrays [list \
         [list mirror_array [concat $nmos {w 0.6 l 60 units {1 1} rows 2 gate d2 drains {d2 e2} source vss prefix load_d2_}] vss p] \
         [list matched_pair [concat $pmos {w 5 l 4 units 2 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] tail n] \
