@@ -73,12 +73,14 @@ The pmos arrays and the `ota_ox` pair have n+ rings in their n-wells, on `vdd` a
 | `cap_block size columns rows` | the kit's cap_cmim array, whose generator joins only the plates of a column, with the columns joined on TopMetal1 across the middle row and on metal5 in the gaps between columns |
 | `label_trunks TRUNKS PORTS` | a port label on each trunk of `PORTS`, in their order, and a plain label on every other trunk |
 
-`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 7d23ed0 passed all nine cells. The five test cells gave the areas above, and the amplifiers these:
+The ports run down their trunks to the foot of the cell, where their labels stand, so that the loop can reach them from below.
+
+`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 7a965cb passed all nine cells. The five test cells gave the areas above, and the amplifiers these:
 
 | Cell | Area | Devices matched in LVS | Wiring capacitance |
 |---|---|---|---|
-| `ota_ox` | 53,562 um2 | 27, 6 ports | 1,118 fF |
-| `ota_red` | 51,222 um2 | 23, 7 ports | 766 fF |
+| `ota_ox` | 53,872 um2 | 27, 6 ports | 1,147 fF |
+| `ota_red` | 51,595 um2 | 23, 7 ports | 805 fF |
 
 ## Centroid check
 
