@@ -2,7 +2,8 @@
 #               ?gate g? ?source s? ?x 0? ?y 0? ?prefix u? ?pattern {}?
 #
 # Common-centroid current mirror: one device for each entry of units, with
-# that many equal units, gates strapped to one net and sources to another.
+# that many equal units, gates strapped to one net and sources to another, or
+# with source a list, each device's source to its own net.
 # The arrangement comes from unit_array::pattern unless a pattern is given.
 proc mirror_array {args} {
     set options [dict merge {device sg13_hv_nmos w 2.0 l 2.0 rows 1 gate g source s

@@ -120,16 +120,26 @@ proc unit_array::pattern {units rows} {
 # each device.  Gates go down on metal2 risers to metal3 tracks below their
 # row, drains and sources up to metal3 tracks above it, every riser of a row
 # the same length.  Each net also has a metal4 bus at one side of the array,
-# alternately left and right, joining its tracks of all rows.  Dummies have
-# gate, source and drain on SOURCE.
+# alternately left and right, joining its tracks of all rows.  SOURCE is one
+# net for every device or a list with a net for each, and dummies have gate,
+# source and drain on its first net.
 proc unit_array {device w l pattern gates drains source x y prefix} {
     variable ::unit_array::rules
     variable ::unit_array::strip_half
     variable ::unit_array::gate_pad_half
     dict with rules {}
 
+    if {[llength $source] == 1} {
+        set sources [lrepeat [llength $drains] $source]
+    } elseif {[llength $source] == [llength $drains]} {
+        set sources $source
+    } else {
+        error "[llength $source] source nets for [llength $drains] devices"
+    }
+    set source [lindex $sources 0]
     set below [lmap net $gates {if {[incr seen_gate($net)] > 1} continue; set net}]
-    set above [concat [list $source] [lmap net $drains {if {[incr seen_drain($net)] > 1} continue; set net}]]
+    set above [concat [lmap net $sources {if {[incr seen_source($net)] > 1} continue; set net}] \
+        [lmap net $drains {if {[incr seen_drain($net)] > 1} continue; set net}]]
     set nets [concat $below $above]
     if {[llength [lsort -unique $nets]] != [llength $nets]} {
         error "gate, drain and source nets overlap: $nets"
@@ -200,7 +210,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
                 rect m1 [expr {$sx - $strip_half}] [expr {$gy - $gate_pad_half}] [expr {$sx + $strip_half}] $sy
                 set terminals [list D $source S $source]
             } else {
-                set terminals [list G [lindex $gates $k] D [lindex $drains $k] S $source]
+                set terminals [list G [lindex $gates $k] D [lindex $drains $k] S [lindex $sources $k]]
             }
             foreach {terminal net} $terminals {
                 lassign [terminal_via $name $terminal] px py

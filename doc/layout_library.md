@@ -21,7 +21,7 @@ The procedures are in `layout/lib` and are loaded by `layout/lib/cell.tcl`. High
 
 | Procedure | Parameters (default) | Draws |
 |---|---|---|
-| `mirror_array` | `units`, `drains` (required), `device` (sg13_hv_nmos), `w` (2), `l` (2), `rows` (1), `gate` (g), `source` (s), `x`, `y` (0), `prefix` (u), `pattern` (computed) | a current mirror: one device for each entry of `units`, all gates on one net and all sources on another |
+| `mirror_array` | `units`, `drains` (required), `device` (sg13_hv_nmos), `w` (2), `l` (2), `rows` (1), `gate` (g), `source` (s, or a net for each device, the dummies on the first), `x`, `y` (0), `prefix` (u), `pattern` (computed) | a current mirror: one device for each entry of `units`, all gates on one net and all sources on another |
 | `matched_pair` | `device` (sg13_hv_nmos), `w` (5), `l` (10), `units` (2), `rows` (2), `gates` (g1 g2), `drains` (d1 d2), `source` (s), `x`, `y`, `prefix` | an input pair on a common source; with two rows the units stand cross-coupled |
 | `enclose_array` | array, net, ring type (p) | the guard ring and its tie |
 | `guard_ring` | net, box, ring type (p) | a p+ substrate ring, or an n+ ring with its n-well |
