@@ -61,7 +61,7 @@ proc check_centroid::step {values what} {
     return $step
 }
 
-proc check_centroid::run {path devices scratch} {
+proc check_centroid::run {path devices scratch prefix} {
     variable scratch_cell
     set cell [file rootname [file tail $path]]
     if {[llength $devices] == 0} {
@@ -88,6 +88,38 @@ proc check_centroid::run {path devices scratch} {
     if {[cellname list self] ne $cell} {
         error "Magic did not load $cell"
     }
+
+    # With a prefix only the units inside the instances PREFIXrow_column of one
+    # array count, so that a cell may hold other devices beside the array.
+    set region {}
+    if {$prefix ne ""} {
+        units internal
+        set members {}
+        set length [string length $prefix]
+        foreach instance [cellname list childinst $cell] {
+            if {[string equal -length $length $instance $prefix]
+                    && [regexp {^[0-9]+_[0-9]+$} [string range $instance $length end]]} {
+                lappend members $instance
+            }
+        }
+        if {[llength $members] == 0} {
+            error "no unit array $prefix in $cell"
+        }
+        foreach instance $members {
+            select clear
+            select cell $instance
+            lassign [select bbox] x1 y1 x2 y2
+            if {$region eq ""} {
+                set region [list $x1 $y1 $x2 $y2]
+            } else {
+                lassign $region left bottom right top
+                set region [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] \
+                    [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
+            }
+        }
+        select clear
+    }
+
     flatten $scratch_cell
     foreach name $cells {
         if {"available" ni [cellname list flags $name]} {
@@ -109,6 +141,12 @@ proc check_centroid::run {path devices scratch} {
     set rows [dict create]
     foreach unit $units {
         lassign $unit x y gate first second
+        if {$region ne ""} {
+            lassign $region left bottom right top
+            if {$x < $left || $x > $right || $y < $bottom || $y > $top} {
+                continue
+            }
+        }
         set where "unit at [format %.3f [expr {$x * $um}]] [format %.3f [expr {$y * $um}]] um"
         set owners [lsort -unique [lmap net [list $first $second] {
             if {$net ni $devices} continue
@@ -184,15 +222,22 @@ proc check_centroid::run {path devices scratch} {
     return $report
 }
 
-proc check_centroid {path args} {
+# check_centroid ?-prefix PREFIX? PATH NET...
+proc check_centroid {args} {
     variable ::check_centroid::scratch_cell
+    set prefix ""
+    if {[lindex $args 0] eq "-prefix"} {
+        set prefix [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    set args [lassign $args path]
     set cell [file rootname [file tail $path]]
     set scratch [file join [pwd] check_centroid.[pid]]
     file delete -force $scratch
     file mkdir $scratch
     set units [units]
     try {
-        set report [check_centroid::run $path $args $scratch]
+        set report [check_centroid::run $path $args $scratch $prefix]
     } trap {CHECK_CENTROID OFF} {message} {
         lassign $message report reason
         foreach line $report {
@@ -219,5 +264,5 @@ proc check_centroid {path args} {
 # arguments from the wrapper, in the environment
 proc check_centroid::batch {} {
     magic_check::verdict check_centroid $::env(CHECK_CELL) \
-        {check_centroid $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)}
+        {check_centroid {*}$::env(CHECK_CENTROID_OPTIONS) $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)}
 }

@@ -34,6 +34,14 @@ if {[catch {
     delete
     select clear
     finish_cell missing_dummy
+
+    # two arrays side by side, their rows at one height
+    start_cell two_arrays
+    set first [mirror_array w 2.0 l 2.0 gate ga source vss units {1 4} drains {d0 d1} prefix a]
+    set second [mirror_array w 2.0 l 2.0 gate gb source vss units {1 1} drains {e0 e1} prefix b x 32.0]
+    label_buses $first
+    label_buses $second
+    finish_cell two_arrays
 } problem]} {
     puts "centroid cases failed: $problem"
     exit 1

@@ -56,6 +56,8 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 
 `layout/check_centroid CELL.mag NET...` takes the drain nets of the devices of an array. It reads every file of the layout with the strict reader of `check_ring`, because Magic reports a damaged file and then carries on. Magic then flattens the cell and extracts it, and the check reads the transistors of the extraction with their positions and nets. A unit belongs to the device whose net is on one of its diffusions, and a unit whose gate and both diffusions are on one net is a dummy. Every other unit fails the check.
 
+With `-prefix PREFIX` before the file, only the units inside the instances `PREFIXrow_column` of one array count, so that a cell may hold other devices and other arrays beside it. A prefix that names no such instance fails.
+
 The check fails unless every row has a dummy at both ends, the units of every row are evenly spaced at one pitch, every named net has units, and every device's centroid lies within one unit pitch of the centre of all device units, in x and in y separately (the row pitch in y). It prints each device's unit count and centroid offset in um and in pitches, and one verdict line. A missing or damaged file, a layout of another kit, a time-out and a missing Magic all fail.
 
 `make centroids` runs the check on the four test cells, and `make check` runs it with its tests (`tests/check_centroid/run`), whose cases are built by `tests/cases/centroid_cases.tcl`:
@@ -69,6 +71,9 @@ The check fails unless every row has a dummy at both ends, the units of every ro
 | the left dummy of a row deleted | fail |
 | a net with no units, a device left out of the net list | fail |
 | a missing, garbled, truncated or other-kit layout, a time-out, no Magic on the path | fail |
+| two arrays side by side without a prefix | fail |
+| the same with the prefix of either array and its nets, and with one array's prefix and the other's nets | pass, pass, fail |
+| a prefix that names no array, an empty prefix | fail |
 
 The centroids of the 1:1:2:4 array are checked against a hand figure in the test. A 2/2 um unit is 2.68 um wide and the units stand 0.6 um apart, so the pitch is 3.28 um. With the row `d3 d2 d3 d0 d1 d3 d2 d3`, `d0` and `d1` sit half a pitch either side of the centre (-1.64 um and +1.64 um) and `d2` and `d3` on it. The check prints exactly these figures.
 
