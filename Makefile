@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100
+CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 loop_bias
 BENCHES := integrate reset trim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -86,6 +86,8 @@ rings: layout
 	layout/check_ring -n build/mag/mirror_14.mag vdd u0_0 u0_1 u0_2 u0_3 u0_4 u0_5 u0_6
 	layout/check_ring build/mag/pair_10.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
 	layout/check_ring build/mag/route_100.mag vss min
+	layout/check_ring build/mag/loop_bias.mag vss r0 r1 r2 r3 ms n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7
+	layout/check_ring -n build/mag/loop_bias.mag vdd mpu p0_0 p0_1 p0_2 p0_3
 
 # common centroid of the built arrays
 centroids: layout
@@ -93,6 +95,8 @@ centroids: layout
 	layout/check_centroid build/mag/mirror_11.mag d0 d1
 	layout/check_centroid build/mag/mirror_14.mag d0 d1
 	layout/check_centroid build/mag/pair_10.mag d1 d2
+	layout/check_centroid -prefix n build/mag/loop_bias.mag bn bp x
+	layout/check_centroid -prefix p build/mag/loop_bias.mag bp bn
 
 test-shield:
 	tests/check_shield/run
