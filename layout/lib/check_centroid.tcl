@@ -61,7 +61,7 @@ proc check_centroid::step {values what} {
     return $step
 }
 
-proc check_centroid::run {path devices scratch prefix} {
+proc check_centroid::run {path devices scratch {array {}}} {
     variable scratch_cell
     set cell [file rootname [file tail $path]]
     if {[llength $devices] == 0} {
@@ -89,37 +89,24 @@ proc check_centroid::run {path devices scratch prefix} {
         error "Magic did not load $cell"
     }
 
-    # With a prefix only the units inside the instances PREFIXrow_column of one
-    # array count, so that a cell may hold other devices beside the array.
-    set region {}
-    if {$prefix ne ""} {
-        units internal
-        set members {}
-        set length [string length $prefix]
+    # Only the units of one array are kept where a prefix is given.  The
+    # others are deleted from the cell in memory, which is never written.
+    if {$array ne ""} {
+        set kept 0
         foreach instance [cellname list childinst $cell] {
-            if {[string equal -length $length $instance $prefix]
-                    && [regexp {^[0-9]+_[0-9]+$} [string range $instance $length end]]} {
-                lappend members $instance
+            if {[string match $array* $instance]} {
+                incr kept
+                continue
             }
-        }
-        if {[llength $members] == 0} {
-            error "no unit array $prefix in $cell"
-        }
-        foreach instance $members {
             select clear
             select cell $instance
-            lassign [select bbox] x1 y1 x2 y2
-            if {$region eq ""} {
-                set region [list $x1 $y1 $x2 $y2]
-            } else {
-                lassign $region left bottom right top
-                set region [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] \
-                    [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
-            }
+            delete
         }
         select clear
+        if {$kept == 0} {
+            error "no instance of $cell is named $array*"
+        }
     }
-
     flatten $scratch_cell
     foreach name $cells {
         if {"available" ni [cellname list flags $name]} {
@@ -141,12 +128,6 @@ proc check_centroid::run {path devices scratch prefix} {
     set rows [dict create]
     foreach unit $units {
         lassign $unit x y gate first second
-        if {$region ne ""} {
-            lassign $region left bottom right top
-            if {$x < $left || $x > $right || $y < $bottom || $y > $top} {
-                continue
-            }
-        }
         set where "unit at [format %.3f [expr {$x * $um}]] [format %.3f [expr {$y * $um}]] um"
         set owners [lsort -unique [lmap net [list $first $second] {
             if {$net ni $devices} continue
@@ -222,12 +203,11 @@ proc check_centroid::run {path devices scratch prefix} {
     return $report
 }
 
-# check_centroid ?-prefix PREFIX? PATH NET...
 proc check_centroid {args} {
     variable ::check_centroid::scratch_cell
-    set prefix ""
-    if {[lindex $args 0] eq "-prefix"} {
-        set prefix [lindex $args 1]
+    set array {}
+    if {[lindex $args 0] eq "-array"} {
+        set array [lindex $args 1]
         set args [lrange $args 2 end]
     }
     set args [lassign $args path]
@@ -237,7 +217,7 @@ proc check_centroid {args} {
     file mkdir $scratch
     set units [units]
     try {
-        set report [check_centroid::run $path $args $scratch $prefix]
+        set report [check_centroid::run $path $args $scratch $array]
     } trap {CHECK_CENTROID OFF} {message} {
         lassign $message report reason
         foreach line $report {
@@ -264,5 +244,5 @@ proc check_centroid {args} {
 # arguments from the wrapper, in the environment
 proc check_centroid::batch {} {
     magic_check::verdict check_centroid $::env(CHECK_CELL) \
-        {check_centroid {*}$::env(CHECK_CENTROID_OPTIONS) $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)}
+        {check_centroid -array $::env(CHECK_CENTROID_ARRAY) $::env(CHECK_CENTROID_MAG) {*}$::env(CHECK_CENTROID_DEVICES)}
 }

@@ -137,13 +137,21 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
         error "[llength $source] source nets for [llength $drains] devices"
     }
     set source [lindex $sources 0]
+
+    # a gate net may also be a drain net (a diode), and then has a track
+    # below and above every row and one bus joining both
     set below [lmap net $gates {if {[incr seen_gate($net)] > 1} continue; set net}]
-    set above [concat [lmap net $sources {if {[incr seen_source($net)] > 1} continue; set net}] \
-        [lmap net $drains {if {[incr seen_drain($net)] > 1} continue; set net}]]
-    set nets [concat $below $above]
-    if {[llength [lsort -unique $nets]] != [llength $nets]} {
-        error "gate, drain and source nets overlap: $nets"
+    set source_nets [lmap net $sources {if {[incr seen_source($net)] > 1} continue; set net}]
+    set above [concat $source_nets [lmap net $drains {if {[incr seen_drain($net)] > 1} continue; set net}]]
+    foreach net $source_nets {
+        if {$net in $below} {
+            error "source net $net is also a gate net"
+        }
     }
+    if {[llength [lsort -unique $above]] != [llength $above]} {
+        error "a source net is also a drain net: $above"
+    }
+    set nets [lmap net [concat $below $above] {if {[incr seen_net($net)] > 1} continue; set net}]
     set columns [llength [lindex $pattern 0]]
     foreach row $pattern {
         if {[llength $row] != $columns} {
@@ -167,9 +175,11 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
 
         # gate tracks
         set tracks_y {}
+        set gate_tracks [dict create]
         set track_y [expr {$bottom + $track_width / 2.0}]
         foreach net $below {
             lappend tracks_y $net $track_y
+            dict set gate_tracks $net $track_y
             set track_y [expr {$track_y + $track_pitch}]
         }
         set lowest [expr {$bottom + $track_width / 2.0}]
@@ -191,9 +201,11 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
         lappend rows_y [lindex [pin ${prefix}${row}_0 G] 1]
 
         # drain and source tracks
+        set terminal_tracks [dict create]
         set track_y [expr {$device_top + $clearance + $track_width / 2.0}]
         foreach net $above {
             lappend tracks_y $net $track_y
+            dict set terminal_tracks $net $track_y
             set track_y [expr {$track_y + $track_pitch}]
         }
         set highest [expr {$track_y - $track_pitch}]
@@ -216,11 +228,13 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
                 lassign [terminal_via $name $terminal] px py
                 if {$terminal eq "G"} {
                     set end [expr {$lowest - $riser_width / 2.0}]
+                    set track_y [dict get $gate_tracks $net]
                 } else {
                     set end [expr {$highest + $riser_width / 2.0}]
+                    set track_y [dict get $terminal_tracks $net]
                 }
                 wire m2 $riser_width $px $py $px $end
-                via via2 $px [dict get $tracks_y $net]
+                via via2 $px $track_y
             }
         }
         lappend row_tracks $tracks_y
@@ -250,7 +264,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
     # tracks and their buses
     set ends [dict create]
     foreach tracks_y $row_tracks {
-        dict for {net track_y} $tracks_y {
+        foreach {net track_y} $tracks_y {
             rect m3 $track_left [expr {$track_y - $track_width / 2.0}] \
                 $track_right [expr {$track_y + $track_width / 2.0}]
             via via3 [dict get $buses $net] $track_y
