@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red loop_bias
+CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red loop_bias loop_ox loop_red
 BENCHES := integrate reset trim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -18,6 +18,10 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	mkdir -p build/gds build/mag
 	$(MAGIC) $< < /dev/null > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# the loops place the built integrator and OTA as subcells
+build/gds/loop_ox.gds: build/gds/integrator_ox.gds build/gds/ota_ox.gds
+build/gds/loop_red.gds: build/gds/integrator_red.gds build/gds/ota_red.gds
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -105,6 +109,8 @@ rings: layout
 	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2
 	layout/check_ring build/mag/loop_bias.mag vss r0 r1 r2 r3 ms n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7
 	layout/check_ring -n build/mag/loop_bias.mag vdd mpu p0_0 p0_1 p0_2 p0_3
+	layout/check_ring build/mag/loop_ox.mag vss xint xota
+	layout/check_ring build/mag/loop_red.mag vss xint xota
 
 # common centroid of the built arrays
 centroids: layout

@@ -1,7 +1,7 @@
 namespace eval cell {
     variable library [file dirname [file normalize [info script]]]
 }
-foreach part {draw guard_ring cap_array trim_switches integrator unit_array mirror_array matched_pair shielded_route side_channel} {
+foreach part {draw guard_ring cap_array trim_switches integrator unit_array mirror_array matched_pair shielded_route side_channel loop} {
     source [file join $cell::library $part.tcl]
 }
 
