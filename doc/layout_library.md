@@ -52,6 +52,18 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 | `pair_10` | 1,253 um2 |
 | `route_100` | 832 um2 |
 
+## Loop cells
+
+The loop reference and the two loops are drawn from the same procedures. `loop_ox` and `loop_red` place the built integrator and OTA as subcells (`layout/lib/loop.tcl`). The integrator is mirrored above the OTA with its `vcas` port straight above the OTA's `gate` trunk, so the cascode gate runs on one metal4 line, and the integrator's `rst`, `rst_n` and trim ports stand on the far side of its `we` port.
+
+`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 125f263 passed the three cells with these areas. The gate figures are from the flat extractions of `make extract` on the same commit.
+
+| Cell | Built by | Contents | Project checks | Area | Gate route | Gate to `rst`, `rst_n` and trim |
+|---|---|---|---|---|---|---|
+| `loop_bias` | `layout/loop_bias.tcl` | `mp1` and `mp2` as a 1:1 pmos mirror of 2/20 um units in an n+ ring on `vdd`, `m1`, `m2a` to `m2d` and `msn` as a 1:4:1 nmos mirror of 2/10 um units with sources on `vss`, `s` and `vss` in a p+ ring, the degeneration `r0` to `r3` as single 0.3/240 um devices of the kit's generator in series with `ms` in a second p+ ring, `mpu` in its own n+ ring | `check_ring`, `check_ring -n`, `check_centroid -array` on both mirrors | 7,605 um2 | | |
+| `loop_ox` | `layout/loop_ox.tcl` | `integrator_ox` above `ota_ox`, a p+ ring on `vss` around both | `check_ring` | 70,775 um2 | 54 um | 0.025 fF |
+| `loop_red` | `layout/loop_red.tcl` | `integrator_red` above `ota_red`, a p+ ring on `vss` around both | `check_ring` | 67,370 um2 | 50 um | 0.055 fF |
+
 ## Centroid check
 
 `layout/check_centroid CELL.mag NET...` takes the drain nets of the devices of an array. It reads every file of the layout with the strict reader of `check_ring`, because Magic reports a damaged file and then carries on. Magic then flattens the cell and extracts it, and the check reads the transistors of the extraction with their positions and nets. A unit belongs to the device whose net is on one of its diffusions, and a unit whose gate and both diffusions are on one net is a dummy. Every other unit fails the check.
