@@ -1,5 +1,5 @@
 namespace eval loop {
-    # space between the OTA's top and the integrator's ports, and between
+    # space between the OTA's foot and the integrator's ports, and between
     # the two cells and the outer ring
     variable strip 1.0
     variable jog_pitch 0.8
@@ -14,7 +14,7 @@ namespace eval loop {
 }
 
 # place_cell CELL INSTANCE X Y ?ORIENTATION?: a built cell as a subcell,
-# its own origin at X Y, in one of getcell's orientations (h mirrors x)
+# its own origin at X Y, in one of getcell's orientations
 proc place_cell {cell instance x y args} {
     variable ::loop::top
     set before [cellname list childinst $top]
@@ -44,14 +44,13 @@ proc port_point {instance port} {
 }
 
 # loop_cell INTEGRATOR OTA OTA_PORTS INTEGRATOR_PORTS: the OTA at the origin
-# and the integrator mirrored above it, the integrator's vcas straight above
-# the OTA's gate
+# and the integrator turned over below it, the integrator's vcas straight
+# below the foot of the OTA's gate trunk
 #
-# The OTA's ports sit on metal4 trunks at one side of its arrays, and no
-# other metal4 stands above or below a trunk inside the OTA, so each trunk
-# can be carried straight up to the strip between the cells or down below
-# the OTA.  The ports of the OTA are labelled there, below the OTA, because
-# its own labels sit on vias, and the integrator's at its own port ends.
+# The OTA's ports stand at the feet of metal4 trunks at one side of its
+# arrays, and no other metal4 stands above or below a trunk inside the OTA,
+# so a trunk can be carried down into the strip between the cells or up to
+# the ring.  The ports are labelled where the subcells have them.
 proc loop_cell {integrator ota ota_ports integrator_ports} {
     variable ::loop::strip
     variable ::loop::jog_pitch
@@ -65,28 +64,28 @@ proc loop_cell {integrator ota ota_ports integrator_ports} {
 
     # The integrator is placed once to find its ports, then again so that its
     # port ends clear the OTA by the strip with room for two jogs.
-    place_cell $integrator xint 0 0 h
+    place_cell $integrator xint 0 0 180
     lassign [port_point xint vcas] vcas_x vcas_y
-    set own_bottom [lindex [extent xint] 1]
+    set own_top [lindex [extent xint] 3]
     select cell xint
     delete
     select clear
-    set jogs_y [list [expr {$ota_top + $strip + 0.2}] [expr {$ota_top + $strip + 0.2 + $jog_pitch}]]
-    set base_y [expr {[lindex $jogs_y end] + 0.2 + $strip - $own_bottom}]
+    set jogs_y [list [expr {$ota_bottom - $strip - 0.2}] [expr {$ota_bottom - $strip - 0.2 - $jog_pitch}]]
+    set base_y [expr {[lindex $jogs_y end] - 0.2 - $strip - $own_top}]
     set base_x [expr {$gate_x - $vcas_x}]
-    lassign [place_cell $integrator xint $base_x $base_y h] int_left int_bottom int_right int_top
+    lassign [place_cell $integrator xint $base_x $base_y 180] int_left int_bottom int_right int_top
 
-    # cascode gate, straight up the gate trunk
+    # cascode gate, straight down from the gate trunk
     lassign [port_point xint vcas] vcas_x vcas_y
     if {abs($vcas_x - $gate_x) > 0.001} {
-        error "vcas at x $vcas_x is not above gate at x $gate_x"
+        error "vcas at x $vcas_x is not below gate at x $gate_x"
     }
     wire m4 0.4 $gate_x $gate_y $gate_x $vcas_y
     stack $vcas_x $vcas_y 2 4
 
     # electrode and vss across the strip on metal3 jogs
     lassign $integrator_tap tap_x tap_y
-    set tap [list [snap [expr {$base_x - $tap_x}]] [snap [expr {$base_y + $tap_y}]]]
+    set tap [list [snap [expr {$base_x - $tap_x}]] [snap [expr {$base_y - $tap_y}]]]
     stack {*}$tap 1 4
     foreach net {we vss} jog_y $jogs_y target [list [port_point xint we] $tap] {
         lassign [port_point xota $net] from_x from_y
@@ -100,21 +99,18 @@ proc loop_cell {integrator ota ota_ports integrator_ports} {
     lassign [port_point xint we] we_x we_y
     stack $we_x $we_y 2 4
 
-    # outer ring, tied to the OTA's vss trunk below the OTA
-    set inner [list [expr {min($ota_left, $int_left) - $ring_margin}] [expr {$ota_bottom - $ring_margin}] \
-        [expr {max($ota_right, $int_right) + $ring_margin}] [expr {$int_top + $ring_margin}]]
+    # outer ring, tied at its top through the OTA's vss trunk
+    set inner [list [expr {min($ota_left, $int_left) - $ring_margin}] [expr {$int_bottom - $ring_margin}] \
+        [expr {max($ota_right, $int_right) + $ring_margin}] [expr {$ota_top + $ring_margin}]]
     lassign [port_point xota vss] vss_x vss_y
-    set ring_bottom [expr {[lindex $inner 1] - $::guard_ring::width}]
-    rect m4 [expr {$vss_x - 0.25}] $ring_bottom [expr {$vss_x + 0.25}] $vss_y
-    add_anchor vss m4 [expr {$vss_x - 0.25}] $ring_bottom [expr {$vss_x + 0.25}] $vss_y
+    set ring_top [expr {[lindex $inner 3] + $::guard_ring::width}]
+    rect m4 [expr {$vss_x - 0.25}] $vss_y [expr {$vss_x + 0.25}] $ring_top
+    add_anchor vss m4 [expr {$vss_x - 0.25}] $vss_y [expr {$vss_x + 0.25}] $ring_top
     guard_ring vss {*}$inner
 
     # ports
-    set label_y [expr {$ota_bottom - $ring_margin / 2.0}]
     foreach port $ota_ports {
-        lassign [port_point xota $port] port_x port_y
-        wire m4 0.4 $port_x $port_y $port_x $label_y
-        port_label $port m4 $port_x $label_y
+        port_label $port m4 {*}[port_point xota $port]
     }
     foreach port $integrator_ports {
         port_label $port m2 {*}[port_point xint $port]
