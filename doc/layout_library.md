@@ -84,15 +84,15 @@ The ports run down their trunks to the foot of the cell, where their labels stan
 
 ## Loop cells
 
-The loop reference and the two loops are drawn from the same procedures. `loop_ox` and `loop_red` place the built integrator and OTA as subcells (`layout/lib/loop.tcl`). The integrator is mirrored above the OTA with its `vcas` port straight above the OTA's `gate` trunk, so the cascode gate runs on one metal4 line, and the integrator's `rst`, `rst_n` and trim ports stand on the far side of its `we` port.
+The loop reference and the two loops are drawn from the same procedures. `loop_ox` and `loop_red` place the built integrator and OTA as subcells (`layout/lib/loop.tcl`). The integrator is turned over below the OTA with its `vcas` port straight below the foot of the OTA's `gate` trunk, so the cascode gate leaves the OTA on one short metal4 line. The `we` and `vss` jogs lie on the other side of that line from the integrator's `rst`, `rst_n` and trim ports, the nearest of which is 7.3 um from it. A p+ ring on `vss` encloses both subcells.
 
-`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 125f263 passed the three cells with these areas. The gate figures are from the flat extractions of `make extract` on the same commit.
+`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit afd9cf6 passed the three cells with these areas. The gate figures are from the flat extractions of `make extract` on the same commit, and the added wiring is the gate net's capacitance in the loop less that in the OTA alone.
 
-| Cell | Built by | Contents | Project checks | Area | Gate route | Gate to `rst`, `rst_n` and trim |
-|---|---|---|---|---|---|---|
-| `loop_bias` | `layout/loop_bias.tcl` | `mp1` and `mp2` as a 1:1 pmos mirror of 2/20 um units in an n+ ring on `vdd`, `m1`, `m2a` to `m2d` and `msn` as a 1:4:1 nmos mirror of 2/10 um units with sources on `vss`, `s` and `vss` in a p+ ring, the degeneration `r0` to `r3` as single 0.3/240 um devices of the kit's generator in series with `ms` in a second p+ ring, `mpu` in its own n+ ring | `check_ring`, `check_ring -n`, `check_centroid -array` on both mirrors | 7,605 um2 | | |
-| `loop_ox` | `layout/loop_ox.tcl` | `integrator_ox` above `ota_ox`, a p+ ring on `vss` around both | `check_ring` | 70,775 um2 | 54 um | 0.025 fF |
-| `loop_red` | `layout/loop_red.tcl` | `integrator_red` above `ota_red`, a p+ ring on `vss` around both | `check_ring` | 67,370 um2 | 50 um | 0.055 fF |
+| Cell | Built by | Contents | Project checks | Area | Gate line | Added gate wiring | Gate to `rst`, `rst_n` and trim |
+|---|---|---|---|---|---|---|---|
+| `loop_bias` | `layout/loop_bias.tcl` | `mp1` and `mp2` as a 1:1 pmos mirror of 2/20 um units in an n+ ring on `vdd`, `m1`, `m2a` to `m2d` and `msn` as a 1:4:1 nmos mirror of 2/10 um units with sources on `vss`, `s` and `vss` in a p+ ring, the degeneration `r0` to `r3` as single 0.3/240 um devices of the kit's generator in series with `ms` in a second p+ ring, `mpu` in its own n+ ring | `check_ring`, `check_ring -n`, `check_centroid -array` on both mirrors | 7,605 um2 | | | |
+| `loop_ox` | `layout/loop_ox.tcl` | `integrator_ox` below `ota_ox` | `check_ring` | 65,911 um2 | 3.6 um | 5.1 fF | 0.025 fF |
+| `loop_red` | `layout/loop_red.tcl` | `integrator_red` below `ota_red` | `check_ring` | 63,274 um2 | 3.6 um | 5.2 fF | 0.019 fF |
 
 ## Centroid check
 
