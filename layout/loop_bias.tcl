@@ -29,7 +29,7 @@ if {[catch {
     start_cell loop_bias
     set plain {guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1}
     set reach [dict create]
-    set ring_width 0.46
+    set ring_width $::guard_ring::width
     set margin 0.6
 
     # degeneration, four 240 um strips in series, r0 at the bottom
