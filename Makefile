@@ -1,4 +1,4 @@
-CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red
+CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red loop_bias loop_ox loop_red
 BENCHES := integrate reset trim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -18,6 +18,10 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	mkdir -p build/gds build/mag
 	$(MAGIC) $< < /dev/null > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# the loops place the built integrator and OTA as subcells
+build/gds/loop_ox.gds: build/gds/integrator_ox.gds build/gds/ota_ox.gds
+build/gds/loop_red.gds: build/gds/integrator_red.gds build/gds/ota_red.gds
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -103,6 +107,10 @@ rings: layout
 	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
 	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d1_0_0 mirror_d1_0_1 mirror_d1_0_2 mirror_d1_0_3 mirror_d1_0_4
 	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2
+	layout/check_ring build/mag/loop_bias.mag vss r0 r1 r2 r3 ms n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7
+	layout/check_ring -n build/mag/loop_bias.mag vdd mpu p0_0 p0_1 p0_2 p0_3
+	layout/check_ring build/mag/loop_ox.mag vss xint xota
+	layout/check_ring build/mag/loop_red.mag vss xint xota
 
 # common centroid of the built arrays
 centroids: layout
@@ -123,6 +131,8 @@ centroids: layout
 	layout/check_centroid -array replica_ build/mag/ota_red.mag vr x
 	layout/check_centroid -array sink_ build/mag/ota_red.mag f1 gate
 	layout/check_centroid -array mirror_d1_ build/mag/ota_red.mag d1 gate
+	layout/check_centroid -array n build/mag/loop_bias.mag bn bp x
+	layout/check_centroid -array p build/mag/loop_bias.mag bp bn
 
 test-shield:
 	tests/check_shield/run

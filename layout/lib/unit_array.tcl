@@ -120,20 +120,36 @@ proc unit_array::pattern {units rows} {
 # each device.  Gates go down on metal2 risers to metal3 tracks below their
 # row, drains and sources up to metal3 tracks above it, every riser of a row
 # the same length.  Each net also has a metal4 bus at one side of the array,
-# alternately left and right, joining its tracks of all rows.  Dummies have
-# gate, source and drain on SOURCE.
+# alternately left and right, joining its tracks of all rows.  SOURCE is one
+# net for every device or a list with a net for each, and dummies have gate,
+# source and drain on its first net.
 proc unit_array {device w l pattern gates drains source x y prefix} {
     variable ::unit_array::rules
     variable ::unit_array::strip_half
     variable ::unit_array::gate_pad_half
     dict with rules {}
 
+    if {[llength $source] == 1} {
+        set sources [lrepeat [llength $drains] $source]
+    } elseif {[llength $source] == [llength $drains]} {
+        set sources $source
+    } else {
+        error "[llength $source] source nets for [llength $drains] devices"
+    }
+    set source [lindex $sources 0]
+
     # a gate net may also be a drain net (a diode), and then has a track
     # below and above every row and one bus joining both
     set below [lmap net $gates {if {[incr seen_gate($net)] > 1} continue; set net}]
-    set above [concat [list $source] [lmap net $drains {if {[incr seen_drain($net)] > 1} continue; set net}]]
-    if {$source in $below || [llength [lsort -unique $above]] != [llength $above]} {
-        error "source net $source is also a gate or drain net"
+    set source_nets [lmap net $sources {if {[incr seen_source($net)] > 1} continue; set net}]
+    set above [concat $source_nets [lmap net $drains {if {[incr seen_drain($net)] > 1} continue; set net}]]
+    foreach net $source_nets {
+        if {$net in $below} {
+            error "source net $net is also a gate net"
+        }
+    }
+    if {[llength [lsort -unique $above]] != [llength $above]} {
+        error "a source net is also a drain net: $above"
     }
     set nets [lmap net [concat $below $above] {if {[incr seen_net($net)] > 1} continue; set net}]
     set columns [llength [lindex $pattern 0]]
@@ -206,7 +222,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
                 rect m1 [expr {$sx - $strip_half}] [expr {$gy - $gate_pad_half}] [expr {$sx + $strip_half}] $sy
                 set terminals [list D $source S $source]
             } else {
-                set terminals [list G [lindex $gates $k] D [lindex $drains $k] S $source]
+                set terminals [list G [lindex $gates $k] D [lindex $drains $k] S [lindex $sources $k]]
             }
             foreach {terminal net} $terminals {
                 lassign [terminal_via $name $terminal] px py
