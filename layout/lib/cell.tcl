@@ -18,6 +18,15 @@ proc start_cell {name} {
 proc finish_cell {name} {
     select top cell
     select clear
+
+    # the kit names a device cell by a 30-bit hash of its parameters, and two
+    # devices of different cells can share one, so each cell's own devices
+    # carry its name; those of a placed subcell already carry the subcell's
+    foreach child [cellname list allcells] {
+        if {[regexp {^(sg13_hv_nmos|sg13_hv_pmos|cap_cmim)_[A-Z0-9]{6}$} $child]} {
+            cellname rename $child ${name}_$child
+        }
+    }
     writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
     gds write ../gds/$name.gds
     foreach file [list $name.mag ../gds/$name.gds] {
