@@ -5,36 +5,61 @@ namespace eval side_channel {
     variable pitch 0.8
 }
 
-# stack_arrays TIERS: arrays one above another from y 0, each in its guard ring
+# stack_arrays SHELVES: shelves of arrays one above another from y 0, the
+# arrays of a shelf side by side from x 0, each in its guard ring
 #
-# Each tier is {PROCEDURE OPTIONS NET TYPE}: mirror_array or matched_pair with
-# its options, and the net and type of its ring.  Returns the arrays, each
-# with its ring's outer box (ring), the box of the ring and its well (outline)
-# and the ring's tie {net layer x y}.
-proc stack_arrays {tiers} {
+# Each tier of a shelf is {PROCEDURE OPTIONS NET TYPE ?RISE?}: mirror_array or
+# matched_pair with its options, the net and type of its ring, and how far it
+# stands above the foot of its shelf.  A rise lifts the stubs of an array
+# clear of those of the arrays to its left, which they cross on the way to
+# the channel.  Returns the arrays, each with its ring's outer box (ring), the
+# box of the ring and its well (outline) and the ring's tie {net layer x y}.
+proc stack_arrays {shelves} {
     variable ::side_channel::gap
     variable ::guard_ring::well_enclosure
-    set margin [expr {[dict get $::unit_array::rules clearance] + $::guard_ring::width}]
+    set rules $::unit_array::rules
+    set margin [expr {[dict get $rules clearance] + $::guard_ring::width}]
     set stacked {}
-    set top 0
-    set previous 0
-    foreach tier $tiers {
-        lassign $tier procedure options net type
-        set well [expr {$type eq "n" ? $well_enclosure : 0}]
-        set y 0
-        if {[llength $stacked] > 0} {
-            set y [expr {$top + $previous + $gap + $well + $margin}]
+    set foot {}
+    foreach shelf $shelves {
+        set right {}
+        set roof {}
+        foreach tier $shelf {
+            lassign $tier procedure options net type rise
+            set well [expr {$type eq "n" ? $well_enclosure : 0}]
+            set y 0
+            if {$foot ne ""} {
+                set y [expr {$foot + $gap + $well + $margin}]
+            }
+            if {$rise ne ""} {
+                set y [expr {$y + $rise}]
+            }
+
+            # unit_array puts every other bus, the first included, left of x
+            set x 0
+            if {$right ne ""} {
+                set nets [lsort -unique [concat {*}[dict values \
+                    [dict filter $options key gate gates source drains]]]]
+                set left_buses [expr {([llength $nets] + 1) / 2}]
+                set x [expr {$right + $gap + $well + $margin + [dict get $rules clearance]
+                    + [dict get $rules bus_width] + ($left_buses - 1) * [dict get $rules bus_pitch]}]
+            }
+
+            set array [$procedure {*}$options x $x y $y]
+            lassign [enclose_array $array $net $type] outer tie
+            lassign $outer x1 y1 x2 y2
+            set outline [list [expr {$x1 - $well}] [expr {$y1 - $well}] \
+                [expr {$x2 + $well}] [expr {$y2 + $well}]]
+            dict set array ring $outer
+            dict set array outline $outline
+            dict set array tie [concat [list $net] $tie]
+            set right [lindex $outline 2]
+            if {$roof eq "" || [lindex $outline 3] > $roof} {
+                set roof [lindex $outline 3]
+            }
+            lappend stacked $array
         }
-        set array [$procedure {*}$options y $y]
-        lassign [enclose_array $array $net $type] outer tie
-        lassign $outer x1 y1 x2 y2
-        dict set array ring $outer
-        dict set array outline [list [expr {$x1 - $well}] [expr {$y1 - $well}] \
-            [expr {$x2 + $well}] [expr {$y2 + $well}]]
-        dict set array tie [concat [list $net] $tie]
-        set top $y2
-        set previous $well
-        lappend stacked $array
+        set foot $roof
     }
     return $stacked
 }
@@ -77,6 +102,18 @@ proc side_channel {arrays order} {
         set trunk_x [expr {$trunk_x + $pitch}]
     }
 
+    # Every stub runs over the channel and every array between its point and
+    # the channel, so stubs of different nets must stand a pitch apart.
+    foreach first $points {
+        lassign $first net x y
+        foreach second $points {
+            lassign $second other other_x other_y
+            if {$other ne $net && abs($other_y - $y) < $pitch - 0.001} {
+                error "stubs of $net and $other meet at y $y and $other_y"
+            }
+        }
+    }
+
     # stubs
     foreach point $points {
         lassign $point net x y level
@@ -115,7 +152,8 @@ proc side_channel {arrays order} {
 #
 # Each tie runs straight from a point of its trunk into the last column of
 # plates, so it must land inside a row and clear of the gaps between rows.
-# The block stands as near the middle of the two ties as allows that.
+# The block stands as near the middle of the two ties as allows that, or as
+# near the height y of OPTIONS where it has one.
 proc channel_capacitor {trunks top bottom options} {
     variable ::side_channel::gap
     variable ::side_channel::width
@@ -151,6 +189,9 @@ proc channel_capacitor {trunks top bottom options} {
     # clear of the gap to the next plate
     set reach [expr {[dict get $options size] / 2.0 - 1.2}]
     set ideal [expr {($top_y + $bottom_y - $height) / 2.0}]
+    if {[dict exists $options y]} {
+        set ideal [dict get $options y]
+    }
     set block_y {}
     for {set step 0} {$step <= round($pitch / $::draw::grid)} {incr step} {
         foreach sign {1 -1} {
