@@ -13,9 +13,9 @@ if {[catch {
         [list [list mirror_array [concat $nmos {w 0.6 l 60 units {1 1} rows 2 gate d1 drains {d1 e1} source vss prefix load_d1_}] vss p]] \
         [list [list mirror_array [concat $pmos {w 0.75 l 20 units {4 1} gate bp drains {tail vr} source vdd prefix bias_}] vdd n]] \
         [list [list mirror_array [concat $nmos {w 1 l 10 units {8 1} gate vr drains {vr x} source vss prefix replica_}] vss p]] \
-        [list [list mirror_array [concat $pmos {w 0.4 l 30 units {1 1} rows 2 gate e1 drains {e1 f1} source vdd prefix mirror_e1_}] vdd n 3.8] \
-            [list matched_pair [concat $pmos {w 5 l 4 units 2 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] tail n] \
-            [list mirror_array [concat $nmos {w 20 l 0.9 units {2 4} gate f1 drains {f1 gate} source fl prefix sink_}] vss p 0.8]] \
+        [list [list matched_pair [concat $pmos {w 5 l 4 units 2 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] tail n] \
+            [list mirror_array [concat $nmos {w 20 l 0.9 units {2 4} gate f1 drains {f1 gate} source fl prefix sink_}] vss p 0.8] \
+            [list mirror_array [concat $pmos {w 0.4 l 30 units {1 1} rows 2 gate e1 drains {e1 f1} source vdd prefix mirror_e1_}] vdd n 3.8]] \
         [list [list mirror_array [concat $pmos {w 0.4 l 30 units {1 2} gate e2 drains {e2 gate} source vdd prefix mirror_e2_}] vdd n]] \
         [list [list mirror_array [concat $nmos {w 0.5 l 20 units {1} gate fl drains {fl} source vss prefix floor_}] vss p]]]]
 

@@ -11,8 +11,8 @@ if {[catch {
             [list mirror_array [concat $nmos {w 3 l 10 units {1} gate bn drains {tail} source vss prefix tail_}] vss p]] \
         [list [list mirror_array [concat $nmos {w 0.4 l 20 units {1} gate fl drains {fl} source vss prefix floor_}] vss p] \
             [list mirror_array [concat $pmos {w 0.5 l 20 units {1} gate bp drains {vr} source vdd prefix bias_}] vdd n 0.3]] \
-        [list [list mirror_array [concat $nmos {w 1 l 10 units {8 1} gate vr drains {vr x} source vss prefix replica_}] vss p] \
-            [list mirror_array [concat $nmos {w 20 l 1.2 units {2 4} gate f1 drains {f1 gate} source fl prefix sink_}] vss p]] \
+        [list [list mirror_array [concat $nmos {w 20 l 1.2 units {2 4} gate f1 drains {f1 gate} source fl prefix sink_}] vss p] \
+            [list mirror_array [concat $nmos {w 1 l 10 units {8 1} gate vr drains {vr x} source vss prefix replica_}] vss p]] \
         [list [list mirror_array [concat $pmos {w 0.4 l 30 units {1 2} gate d1 drains {d1 gate} source vdd prefix mirror_d1_}] vdd n]] \
         [list [list matched_pair [concat $nmos {w 10 l 2 units 4 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] vss p]]]]
 
