@@ -56,31 +56,55 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 
 ## Loop amplifiers
 
-The two amplifiers of the electrode loops, `ota_ox` and `ota_red`, are drawn from these procedures by `layout/ota_ox.tcl` and `layout/ota_red.tcl`. Every pair and mirror group is one array in its own guard ring, and a single device is an array of one unit between two dummies. The units of a group are all of one size, so each mirror ratio is a unit count. The arrays stand one above another, and every bus leaves at its top end on metal5 straight to the left, over its array, to a metal4 trunk of its net in a channel beside the stack. The gate capacitor `cg` (25 units of cap_cmim 23 x 23 um) stands left of the channel, and the trunks of `gate` and `x` are the two nearest it, so that each plate reaches its trunk by a short straight tie. The arrays on `gate` and `x` stand next to each other in the middle of the stack.
+The two amplifiers of the electrode loops, `ota_ox` and `ota_red`, are drawn from these procedures by `layout/ota_ox.tcl` and `layout/ota_red.tcl`. Every pair and mirror group is one array in its own guard ring, and a single device is an array of one unit between two dummies. The units of a group are all of one size, so each mirror ratio is a unit count.
 
-| Cell | Built by | Arrays, bottom to top (units) | Project checks |
-|---|---|---|---|
-| `ota_ox` | `layout/ota_ox.tcl` | loads `m3 m3x` (1, 1) in two rows, pmos pair `m1 m2` (two 5/4 um units each, cross-coupled) in an n-well ring on `tail`, `mt` and `mrs` (4, 1 of 0.75/20 um), lead replica `mrr0..7` and `mr` (8, 1), sink `m5 m6a m6b` (2, 4 of 20/0.9 um) on `fl`, mirror `m7 m8a m8b` (1, 2), mirror `m10 m11` (1, 1) in two rows, floor diode `mf`, loads `m4 m4x` (1, 1) in two rows | `check_ring` on each ring, `check_centroid -array` on each array of more than one device |
-| `ota_red` | `layout/ota_red.tcl` | mirror `m4 m7` (1, 1) in two rows, nmos pair `m1 m2` (four 10/2 um units each, in two rows), tail `mt`, floor diode `mf`, lead replica `mrr0..7` and `mr` (8, 1), sink `m5 m6a m6b` (2, 4 of 20/1.2 um) on `fl`, mirror `m3 m8a m8b` (1, 2), `mrs` | as `ota_ox` |
+The arrays stand on shelves, one shelf above another and the arrays of a shelf side by side. Every bus leaves at its top end on metal5 straight to the left, over its own array and every array between it and the channel, to a metal4 trunk of its net in a channel left of the shelves. Because every stub crosses the channel, the stubs of different nets must stand at least 0.8 um apart in height. `side_channel` fails where two do not, and an array is then raised on its shelf until its stubs clear those of the arrays to its left. The input pair stands next to the channel, so that its gates and drains reach their trunks by the shortest stubs.
+
+The gate capacitor `cg` (25 units of cap_cmim 23 x 23 um) stands left of the channel from the foot of the shelves up, and the trunks of `gate` and `x` are the two nearest it, so that each plate reaches its trunk by a short straight tie. Each cell is as tall as the capacitor, and as wide as the capacitor, the channel and its widest array together (the 0.6/60 um loads of `ota_ox`, the 0.4/30 um mirror `m3 m8a m8b` of `ota_red`). The shelves are filled up to the height of the capacitor, so a smaller cell would need devices under the capacitor, whose bottom plate is metal5.
+
+| Shelf | `ota_ox`, left to right (units) | `ota_red`, left to right (units) |
+|---|---|---|
+| 1 | loads `m3 m3x` (1, 1) in two rows | mirror `m4 m7` (1, 1) in two rows, tail `mt` |
+| 2 | loads `m4 m4x` (1, 1) in two rows | floor diode `mf`, `mrs` raised 0.3 um |
+| 3 | `mt` and `mrs` (4, 1 of 0.75/20 um) | sink `m5 m6a m6b` (2, 4 of 20/1.2 um) on `fl`, lead replica `mrr0..7` and `mr` (8, 1) |
+| 4 | lead replica `mrr0..7` and `mr` (8, 1) | mirror `m3 m8a m8b` (1, 2) |
+| 5 | pmos pair `m1 m2` (two 5/4 um units each, cross-coupled) in an n-well ring on `tail`, sink `m5 m6a m6b` (2, 4 of 20/0.9 um) on `fl` raised 0.8 um, mirror `m10 m11` (1, 1) in two rows raised 3.8 um | nmos pair `m1 m2` (four 10/2 um units each, in two rows) |
+| 6 | mirror `m7 m8a m8b` (1, 2) | |
+| 7 | floor diode `mf` | |
+
+`make rings` runs `check_ring` on every ring of both cells, and `make centroids` runs `check_centroid -array` on every array of more than one device.
 
 The pmos arrays and the `ota_ox` pair have n+ rings in their n-wells, on `vdd` and on `tail`. The nmos arrays have p+ rings on `vss`, tied through a metal1 tab where `vss` has no bus in the array (the sink and the `ota_red` pair). Every trunk carries a label of its net, a port label for the ports and a plain label for the inner nets, which `check_ring` and `check_centroid` need.
 
 | Procedure | Draws |
 |---|---|
-| `stack_arrays TIERS` | each tier `{PROCEDURE OPTIONS NET TYPE}` as an array in its guard ring, one above another, 4 um apart between rings and wells; returns the arrays with their ring, outline and tie |
-| `side_channel ARRAYS ORDER` | a metal4 trunk for each net of `ORDER` from the left, 0.8 um apart, and a metal5 stub from every bus end and metal1 tab to its trunk; returns each trunk's x and lowest and highest point |
-| `channel_capacitor TRUNKS TOP BOTTOM OPTIONS` | a `cap_block` left of the channel, its top plate tied on TopMetal1 and its bottom plate on metal5 to the two trunks, placed so that both ties land inside a row of plates |
+| `stack_arrays SHELVES` | each tier `{PROCEDURE OPTIONS NET TYPE ?RISE?}` of a shelf as an array in its guard ring, the shelves one above another and the arrays of a shelf side by side, 4 um apart between rings and wells, each array raised by its rise above the foot of its shelf; returns the arrays with their ring, outline and tie |
+| `side_channel ARRAYS ORDER` | a metal4 trunk for each net of `ORDER` from the left, 0.8 um apart, and a metal5 stub from every bus end and metal1 tab to its trunk; fails where stubs of two nets stand less than 0.8 um apart in height; returns each trunk's x and lowest and highest point |
+| `channel_capacitor TRUNKS TOP BOTTOM OPTIONS` | a `cap_block` left of the channel, its top plate tied on TopMetal1 and its bottom plate on metal5 to the two trunks, placed so that both ties land inside a row of plates, as near the height `y` of `OPTIONS` as that allows, or centred on the ties without it |
 | `cap_block size columns rows` | the kit's cap_cmim array, whose generator joins only the plates of a column, with the columns joined on TopMetal1 across the middle row and on metal5 in the gaps between columns |
 | `label_trunks TRUNKS PORTS` | a port label on each trunk of `PORTS`, in their order, and a plain label on every other trunk |
 
-The ports run down their trunks to the foot of the cell, where their labels stand, so that the loop can reach them from below.
+The ports run down their trunks to the foot of the cell, where their labels stand on metal4, so that the loop can reach them from below. Their places below are in the coordinates of each cell. The lower left corner of `ota_ox` is at (-147.28, -2.26) um and that of `ota_red` at (-145.86, -2.88) um, as in the single-column layout of commit 7a965cb, and every port stands where it stood there.
 
-`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit 7a965cb passed all nine cells. The five test cells gave the areas above, and the amplifiers these:
+| Port | `ota_ox` x | `ota_red` x |
+|---|---|---|
+| `gate` | -19.68 um | -18.26 um |
+| `vdd` | -18.08 um | -16.66 um |
+| `vss` | -17.28 um | -15.86 um |
+| `vset` | -16.48 um | -15.06 um |
+| `we` | -15.68 um | -14.26 um |
+| `bp` | -14.88 um | -13.46 um |
+| `bn` | | -12.66 um |
+| foot (y) | -2.06 um | -2.68 um |
+
+`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit d1de1c2 passed all nine cells. The five test cells gave the areas above, and the amplifiers these:
 
 | Cell | Area | Devices matched in LVS | Wiring capacitance |
 |---|---|---|---|
-| `ota_ox` | 53,872 um2 | 27, 6 ports | 1,147 fF |
-| `ota_red` | 51,595 um2 | 23, 7 ports | 805 fF |
+| `ota_ox` | 41,573 um2 | 27, 6 ports | 1,196 fF |
+| `ota_red` | 38,786 um2 | 23, 7 ports | 855 fF |
+
+The same run on commit 7a965cb, with every array of a cell in one column, gave 53,872 um2 and 1,147 fF for `ota_ox` and 51,595 um2 and 805 fF for `ota_red`.
 
 ## Centroid check
 
