@@ -7,7 +7,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing behavioural clean
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing behavioural clean
 
 all: layout netlist benches signoff
 
@@ -64,7 +64,7 @@ $(VALUES):
 	@echo "no sign-off figures in $(VALUES); run make signoff first"
 	@exit 1
 
-test: test-rings test-merge test-centroid test-shield test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields
+test: test-rings test-merge test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields
 
 test-merge:
 	tests/merge_mim/run
@@ -126,6 +126,9 @@ centroids: layout
 
 test-shield:
 	tests/check_shield/run
+
+test-side-channel:
+	tests/side_channel/run
 
 test-budget:
 	tests/budget/run
