@@ -58,9 +58,9 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 
 The two amplifiers of the electrode loops, `ota_ox` and `ota_red`, are drawn from these procedures by `layout/ota_ox.tcl` and `layout/ota_red.tcl`. Every pair and mirror group is one array in its own guard ring, and a single device is an array of one unit between two dummies. The units of a group are all of one size, so each mirror ratio is a unit count.
 
-The arrays stand on shelves, one shelf above another and the arrays of a shelf side by side. Every bus leaves at its top end on metal5 straight to the left, over its own array and every array between it and the channel, to a metal4 trunk of its net in a channel left of the shelves. Because every stub crosses the channel, the stubs of different nets must stand at least 0.8 um apart in height. `side_channel` fails where two do not, and the cell script then raises an array on its shelf (the rise of its tier) until its stubs clear those of the arrays to its left. `make test` runs `tests/side_channel/run`, whose cases (`tests/cases/side_channel_cases.tcl`) put stubs of two nets exactly 0.8 um apart and 0.795 um apart, above and below and in both orders, stubs of one net 0.4 um apart, a metal1 tab 0.5 um and 0.8 um from a stub, a net without a trunk, a trunk without a stub and a bus without its end. Only the cases at 0.8 um, of one net and with the tab 0.8 um away pass. The input pair stands next to the channel, so that its gates and drains reach their trunks by the shortest stubs.
+The arrays stand on shelves, one shelf above another and the arrays of a shelf side by side. Every bus leaves at its top end on metal5 straight to the left, over its own array and every array between it and the channel, to a metal4 trunk of its net in a channel left of the shelves. Because every stub crosses the channel, the stubs of different nets must stand at least 0.8 um apart in height. `side_channel` fails where two do not, and the cell script then raises an array on its shelf (the rise of its tier) until its stubs clear those of the arrays to its left. The input pair stands next to the channel, so that its gates and drains reach their trunks by the shortest stubs.
 
-The gate capacitor `cg` (25 units of cap_cmim 23 x 23 um) stands left of the channel from the foot of the shelves up, and the trunks of `gate` and `x` are the two nearest it, so that each plate reaches its trunk by a short straight tie. Each cell is as tall as the capacitor, and as wide as the capacitor, the channel and its widest array together (the 0.6/60 um loads of `ota_ox`, the 0.4/30 um mirror `m3 m8a m8b` of `ota_red`). The shelves are filled up to the height of the capacitor, so a smaller cell would need devices under the capacitor, whose bottom plate is metal5.
+The gate capacitor `cg` (25 units of cap_cmim 23 x 23 um) stands left of the channel from the foot of the shelves up, and the trunks of `gate` and `x` are the two nearest it, so that each plate reaches its trunk by a short straight tie. The height of each cell is that of the capacitor and the foot below it, and the width is that of the capacitor, the channel and the widest array together (the 0.6/60 um loads of `ota_ox`, the 0.4/30 um mirror `m3 m8a m8b` of `ota_red`).
 
 | Shelf | `ota_ox`, left to right (units) | `ota_red`, left to right (units) |
 |---|---|---|
@@ -83,6 +83,8 @@ The pmos arrays and the `ota_ox` pair have n+ rings in their n-wells, on `vdd` a
 | `channel_capacitor TRUNKS TOP BOTTOM OPTIONS` | a `cap_block` left of the channel, its top plate tied on TopMetal1 and its bottom plate on metal5 to the two trunks, placed so that both ties land inside a row of plates, as near the height `y` of `OPTIONS` as that allows, or centred on the ties without it |
 | `cap_block size columns rows` | the kit's cap_cmim array, whose generator joins only the plates of a column, with the columns joined on TopMetal1 across the middle row and on metal5 in the gaps between columns |
 | `label_trunks TRUNKS PORTS` | a port label on each trunk of `PORTS`, in their order, and a plain label on every other trunk |
+
+`make test` runs `tests/side_channel/run`, whose cases (`tests/cases/side_channel_cases.tcl`) put stubs of two nets exactly 0.8 um apart and 0.795 um apart, above and below and in both orders, stubs of one net 0.4 um apart, a metal1 tab 0.5 um and 0.8 um from a stub, a net without a trunk, a trunk without a stub and a bus without its end. Only the cases at 0.8 um, of one net and with the tab 0.8 um away pass.
 
 The ports run down their trunks to the foot of the cell, where their labels stand on metal4, so that the loop can reach them from below. Their places below are in the coordinates of each cell. The lower left corner of `ota_ox` is at (-147.28, -2.26) um and that of `ota_red` at (-145.86, -2.88) um, as in the single-column layout of commit 7a965cb, and every port stands where it stood there.
 
