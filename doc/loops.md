@@ -81,7 +81,7 @@ The gain of a stage in weak inversion does not depend on its current (R20), so t
 | slow_cold | 100 | 91 | 13 | no balance |
 | fast_hot | 104 | 97 | 64 | no balance |
 
-With the tail 30 times wider (3/20 um to 90/20 um, 180 nA) the output has no balance point over the span, so the loop cannot hold the electrode within 10 mV at any current that needs a gate below about 1.2 V. That is the size of the `weak_ota` patch.
+With the tail 30 times wider (3/20 um to 90/20 um, 180 nA) the output has no balance point over the span, so the loop cannot hold the electrode within 10 mV at any current that needs a gate below about 1.2 V. The `weak_ota` patch (`tests/faults/weak_ota.patch`) draws the tail as 119 units of 0.75/20 um instead of 4, 89.25/20 um, in the schematic and the layout, and the `hold` row must fail on it. The layout keeps the tail in one array with `mrs`, which stays one unit.
 
 ## Stability
 
