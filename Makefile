@@ -7,7 +7,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing behavioural clean
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway trnoise sizing behavioural clean
 
 all: layout netlist benches signoff
 
@@ -139,6 +139,25 @@ oneway: extract
 	cp benches/oneway.sp build/oneway/
 	cd build/oneway && ngspice -b oneway.sp > oneway.log 2>&1 || { tail oneway.log; exit 1; }
 	grep -E '^(ox|red)_(rate_mv_s|return_s) = ' build/oneway/oneway.log
+
+# loop noise from .noise against a transient-noise run, schematic, typical corner only, outside CI
+TRNOISE := trnoise_loops.inc trnoise_sources.sp trnoise.sp
+
+build/netlist/loop_ox.spice: xschem/integrator_ox.sch xschem/integrator_ox.sym xschem/ota_ox.sch xschem/ota_ox.sym
+build/netlist/loop_red.spice: xschem/integrator_red.sch xschem/integrator_red.sym xschem/ota_red.sch xschem/ota_red.sym
+
+# ngspice takes its thread count from num_threads, not from OMP_NUM_THREADS
+trnoise: build/netlist/loop_bias.spice build/netlist/loop_ox.spice build/netlist/loop_red.spice $(TRNOISE:%=benches/%)
+	mkdir -p build/trnoise
+	rm -f build/trnoise/sources.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/trnoise/
+	echo 'set num_threads=1' >> build/trnoise/.spiceinit
+	cp $(TRNOISE:%=benches/%) build/trnoise/
+	cd build/trnoise && ngspice -b trnoise_sources.sp > trnoise_sources.log 2>&1 || { tail trnoise_sources.log; exit 1; }
+	cd build/trnoise && ngspice -b trnoise.sp > trnoise.log 2>&1 || { tail trnoise.log; exit 1; }
+	@! grep -H 'rror' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log
+	@! grep -hE '^(ox|red)_[a-z0-9_]+ = ' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log | grep -vE ' = -?[0-9.]+([eE][-+]?[0-9]+)?$$'
+	grep -hE '^(ox|red)_[a-z0-9_]+ = ' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log
 
 # hand sizing on the kit models, all three corners and 40 mismatch samples, outside CI
 sizing:
