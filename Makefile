@@ -156,8 +156,8 @@ trnoise: build/netlist/loop_bias.spice build/netlist/loop_ox.spice build/netlist
 	cd build/trnoise && ngspice -b trnoise_sources.sp > trnoise_sources.log 2>&1 || { tail trnoise_sources.log; exit 1; }
 	cd build/trnoise && ngspice -b trnoise.sp > trnoise.log 2>&1 || { tail trnoise.log; exit 1; }
 	@! grep -H 'rror' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log
-	@! grep -hE '^(ox|red)_[a-z0-9_]+ = ' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log | grep -vE ' = -?[0-9.]+([eE][-+]?[0-9]+)?$$'
-	grep -hE '^(ox|red)_[a-z0-9_]+ = ' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log
+	@! grep -hE '^[a-z][a-z0-9_]* = ' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log | grep -vE ' = -?[0-9.]+([eE][-+]?[0-9]+)?$$'
+	grep -hE '^[a-z][a-z0-9_]* = ' build/trnoise/trnoise_sources.log build/trnoise/trnoise.log
 
 # hand sizing on the kit models, all three corners and 40 mismatch samples, outside CI
 sizing:

@@ -21,6 +21,20 @@ vwe_alone_red we_alone_red 0 2.0
 xota_alone_red vdd vss set_alone_red we_alone_red gate_alone_red bp bn ota_red
 .nodeset v(gate_alone_ox)=0.94 v(gate_alone_red)=1.63
 
+* reset switches as in the integrators, fully on and carrying no current
+vpre_switch_ox pre_switch_ox 0 2.0
+iswitch_ox 0 switch_ox dc 0 ac 0
+xswitch_ox switch_ox vss pre_switch_ox pre_switch_ox sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+vpre_switch_red pre_switch_red 0 0.2
+iswitch_red 0 switch_red dc 0 ac 0
+xswitch_red switch_red high pre_switch_red vss sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+
+* series resistor of the Randles load, with and without its noise
+iseries 0 series dc 0 ac 0
+rseries series 0 1k noisy=0
+iseries_noisy 0 series_noisy dc 0 ac 0
+rseries_noisy series_noisy 0 1k
+
 .control
 op
 let settled_ox = v(we_ox)
@@ -36,6 +50,31 @@ echo "ox_gate_v = $&gate_ox"
 echo "ox_alone_gate_v = $&alone_ox"
 echo "red_gate_v = $&gate_red"
 echo "red_alone_gate_v = $&alone_red"
+* thermal noise of the switches against 4kT/Ron, and the series resistor
+foreach channel ox red
+  alter @iswitch_{$channel}[acmag] = 1
+  noise v(switch_{$channel}) iswitch_{$channel} dec 1 1 1k
+  alter @iswitch_{$channel}[acmag] = 0
+  setplot previous
+  let ron = onoise_spectrum[0]/inoise_spectrum[0]
+  let thermal = inoise_spectrum[0]/sqrt(4*boltz*310.15/ron)
+  let ron_kohm = 1e-3*ron
+  echo "{$channel}_switch_on_kohm = $&ron_kohm"
+  echo "{$channel}_switch_thermal_ratio = $&thermal"
+end
+alter @iseries[acmag] = 1
+noise v(series) iseries dec 1 1 1k
+alter @iseries[acmag] = 0
+setplot previous
+let density = 1e9*onoise_spectrum[0]
+echo "series_noiseless_nv = $&density"
+alter @iseries_noisy[acmag] = 1
+noise v(series_noisy) iseries_noisy dec 1 1 1k
+alter @iseries_noisy[acmag] = 0
+setplot previous
+let density = 1e9*onoise_spectrum[0]
+echo "series_noisy_nv = $&density"
+
 echo "* fitted input noise of the loop amplifiers, 1/f part at 1 Hz" > sources.sp
 
 foreach channel ox red
