@@ -19,8 +19,14 @@ electrode loops at 20 pA, .noise of the measured current against a transient-noi
 vset_ox vset_ox 0 dc 0.5 ac 0 trnoise({na_ox} {nt} {alpha_ox} {namp_ox})
 vset_red vset_red 0 dc 2.0 ac 0 trnoise({na_red} {nt} {alpha_red} {namp_red})
 .csparam step = {nt}
-.csparam fitted_ox = {sqrt(white_ox*1249 + s1_ox*(pow(1250, 1 - alpha_ox) - 1)/(1 - alpha_ox))}
-.csparam fitted_red = {sqrt(white_red*1249 + s1_red*(pow(1250, 1 - alpha_red) - 1)/(1 - alpha_red))}
+.csparam fitted_ox = {sqrt(white_ox*1249 + s1_ox*(pow(1250, 1 - alpha_ox) - pow(1, 1 - alpha_ox))/(1 - alpha_ox))}
+.csparam fitted_low_ox = {sqrt(white_ox*9 + s1_ox*(pow(10, 1 - alpha_ox) - pow(1, 1 - alpha_ox))/(1 - alpha_ox))}
+.csparam fitted_middle_ox = {sqrt(white_ox*90 + s1_ox*(pow(100, 1 - alpha_ox) - pow(10, 1 - alpha_ox))/(1 - alpha_ox))}
+.csparam fitted_high_ox = {sqrt(white_ox*1150 + s1_ox*(pow(1250, 1 - alpha_ox) - pow(100, 1 - alpha_ox))/(1 - alpha_ox))}
+.csparam fitted_red = {sqrt(white_red*1249 + s1_red*(pow(1250, 1 - alpha_red) - pow(1, 1 - alpha_red))/(1 - alpha_red))}
+.csparam fitted_low_red = {sqrt(white_red*9 + s1_red*(pow(10, 1 - alpha_red) - pow(1, 1 - alpha_red))/(1 - alpha_red))}
+.csparam fitted_middle_red = {sqrt(white_red*90 + s1_red*(pow(100, 1 - alpha_red) - pow(10, 1 - alpha_red))/(1 - alpha_red))}
+.csparam fitted_high_red = {sqrt(white_red*1150 + s1_red*(pow(1250, 1 - alpha_red) - pow(100, 1 - alpha_red))/(1 - alpha_red))}
 .options seed=20
 
 .control
@@ -78,6 +84,9 @@ foreach channel ox red
   let sourced = mag(source_{$channel})^2/2
   let source_band = 1e6*sqrt(mean(sourced*inband)*bins)
   let source_ratio = 1e-6*source_band/fitted_{$channel}
+  let source_low = sqrt(mean(sourced*low)*bins)/fitted_low_{$channel}
+  let source_middle = sqrt(mean(sourced*middle)*bins)/fitted_middle_{$channel}
+  let source_high = sqrt(mean(sourced*high)*bins)/fitted_high_{$channel}
   let parseval = parseval_{$channel}
   echo "{$channel}_parseval = $&parseval"
   if abs(parseval - 1) > 1e-3
@@ -86,6 +95,9 @@ foreach channel ox red
   end
   echo "{$channel}_source_uv = $&source_band"
   echo "{$channel}_source_ratio = $&source_ratio"
+  echo "{$channel}_source_ratio_1_10hz = $&source_low"
+  echo "{$channel}_source_ratio_10_100hz = $&source_middle"
+  echo "{$channel}_source_ratio_100_1250hz = $&source_high"
 end
 set spectra = $curplot
 
