@@ -6,18 +6,18 @@ S {}
 F {}
 E {}
 C {integrator_red.sym} 0 0 0 0 {name=xint}
-C {lab_pin.sym} -80 -90 0 0 {name=p0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -80 -70 0 0 {name=p1 sig_type=std_logic lab=we}
-C {lab_pin.sym} -80 -50 0 0 {name=p2 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -80 -30 0 0 {name=p3 sig_type=std_logic lab=vc}
-C {lab_pin.sym} -80 -10 0 0 {name=p4 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} -80 10 0 0 {name=p5 sig_type=std_logic lab=rst}
-C {lab_pin.sym} -80 30 0 0 {name=p6 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} -80 50 0 0 {name=p7 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} -80 70 0 0 {name=p8 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} -80 90 0 0 {name=p9 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} -80 110 0 0 {name=p10 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} -80 130 0 0 {name=p11 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} -80 -100 0 0 {name=p0 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -80 0 0 {name=p1 sig_type=std_logic lab=we}
+C {lab_pin.sym} -80 -60 0 0 {name=p2 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -80 -40 0 0 {name=p3 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -80 -20 0 0 {name=p4 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} -80 0 0 0 {name=p5 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -80 20 0 0 {name=p6 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} -80 40 0 0 {name=p7 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} -80 60 0 0 {name=p8 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -80 80 0 0 {name=p9 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} -80 100 0 0 {name=p10 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} -80 120 0 0 {name=p11 sig_type=std_logic lab=trim4}
 C {ota_red.sym} 200 0 0 0 {name=xota}
 C {lab_pin.sym} 120 -90 0 0 {name=p12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -70 0 0 {name=p13 sig_type=std_logic lab=vss}
