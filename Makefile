@@ -1,4 +1,6 @@
 CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100
+# cells whose layouts are still being drawn: netlisted, not yet laid out or extracted
+DRAWING := loop_bias ota_ox ota_red loop_ox loop_red
 BENCHES := integrate reset trim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -19,7 +21,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	$(MAGIC) $< < /dev/null > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice) $(DRAWING:%=build/netlist/%.spice)
 
 # xschem exits 0 without a netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
