@@ -1,7 +1,7 @@
 CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100
 # cells whose layouts are still being drawn: netlisted, not yet laid out or extracted
 DRAWING := loop_bias ota_ox ota_red loop_ox loop_red
-BENCHES := integrate reset trim stability hold noise
+BENCHES := integrate reset trim stability hold noise loops
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -117,7 +117,7 @@ CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fas
 crossings: layout netlist benches extract
 	status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in integrate reset trim stability hold noise; do \
+		for bench in integrate reset trim stability hold noise loops; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner || status=1; \
 		done; \
 	done; \

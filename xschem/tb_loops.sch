@@ -1,0 +1,157 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {supply current of both loops and their reference, reset closed} -800 -600 0 0 0.4 0.4 {}
+C {vsource.sym} -800 400 0 0 {name=vdd value="\{vdd\}"}
+C {lab_pin.sym} -800 370 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -800 430 0 1 {name=l2 sig_type=std_logic lab=0}
+C {vsource.sym} -680 400 0 0 {name=vss value="0"}
+C {lab_pin.sym} -680 370 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 430 0 1 {name=l4 sig_type=std_logic lab=0}
+C {vsource.sym} -560 400 0 0 {name=vref value="0.1"}
+C {lab_pin.sym} -560 370 0 1 {name=l5 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -560 430 0 1 {name=l6 sig_type=std_logic lab=0}
+C {vsource.sym} -440 400 0 0 {name=vset_ox value="0.5"}
+C {lab_pin.sym} -440 370 0 1 {name=l7 sig_type=std_logic lab=vset_ox}
+C {lab_pin.sym} -440 430 0 1 {name=l8 sig_type=std_logic lab=0}
+C {vsource.sym} -320 400 0 0 {name=vset_red value="2.0"}
+C {lab_pin.sym} -320 370 0 1 {name=l9 sig_type=std_logic lab=vset_red}
+C {lab_pin.sym} -320 430 0 1 {name=l10 sig_type=std_logic lab=0}
+C {vsource.sym} -200 400 0 0 {name=vpre_ox value="2.0"}
+C {lab_pin.sym} -200 370 0 1 {name=l11 sig_type=std_logic lab=vpre_ox}
+C {lab_pin.sym} -200 430 0 1 {name=l12 sig_type=std_logic lab=0}
+C {vsource.sym} -80 400 0 0 {name=vpre_red value="0.2"}
+C {lab_pin.sym} -80 370 0 1 {name=l13 sig_type=std_logic lab=vpre_red}
+C {lab_pin.sym} -80 430 0 1 {name=l14 sig_type=std_logic lab=0}
+C {vsource.sym} 40 400 0 0 {name=vtn0 value="0"}
+C {lab_pin.sym} 40 370 0 1 {name=l15 sig_type=std_logic lab=tn0}
+C {lab_pin.sym} 40 430 0 1 {name=l16 sig_type=std_logic lab=0}
+C {vsource.sym} -800 550 0 0 {name=vtn1 value="0"}
+C {lab_pin.sym} -800 520 0 1 {name=l17 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} -800 580 0 1 {name=l18 sig_type=std_logic lab=0}
+C {vsource.sym} -680 550 0 0 {name=vtn2 value="0"}
+C {lab_pin.sym} -680 520 0 1 {name=l19 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} -680 580 0 1 {name=l20 sig_type=std_logic lab=0}
+C {vsource.sym} -560 550 0 0 {name=vtn3 value="0"}
+C {lab_pin.sym} -560 520 0 1 {name=l21 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} -560 580 0 1 {name=l22 sig_type=std_logic lab=0}
+C {vsource.sym} -440 550 0 0 {name=vtn4 value="\{vdd\}"}
+C {lab_pin.sym} -440 520 0 1 {name=l23 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} -440 580 0 1 {name=l24 sig_type=std_logic lab=0}
+C {vsource.sym} -320 550 0 0 {name=vt0 value="\{vdd\}"}
+C {lab_pin.sym} -320 520 0 1 {name=l25 sig_type=std_logic lab=t0}
+C {lab_pin.sym} -320 580 0 1 {name=l26 sig_type=std_logic lab=0}
+C {vsource.sym} -200 550 0 0 {name=vt1 value="\{vdd\}"}
+C {lab_pin.sym} -200 520 0 1 {name=l27 sig_type=std_logic lab=t1}
+C {lab_pin.sym} -200 580 0 1 {name=l28 sig_type=std_logic lab=0}
+C {vsource.sym} -80 550 0 0 {name=vt2 value="\{vdd\}"}
+C {lab_pin.sym} -80 520 0 1 {name=l29 sig_type=std_logic lab=t2}
+C {lab_pin.sym} -80 580 0 1 {name=l30 sig_type=std_logic lab=0}
+C {vsource.sym} 40 550 0 0 {name=vt3 value="\{vdd\}"}
+C {lab_pin.sym} 40 520 0 1 {name=l31 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 40 580 0 1 {name=l32 sig_type=std_logic lab=0}
+C {vsource.sym} -800 700 0 0 {name=vt4 value="0"}
+C {lab_pin.sym} -800 670 0 1 {name=l33 sig_type=std_logic lab=t4}
+C {lab_pin.sym} -800 730 0 1 {name=l34 sig_type=std_logic lab=0}
+C {vsource.sym} -680 700 0 0 {name=vrst value="\{vdd\}"}
+C {lab_pin.sym} -680 670 0 1 {name=l35 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -680 730 0 1 {name=l36 sig_type=std_logic lab=0}
+C {vsource.sym} -560 700 0 0 {name=vrstn value="0"}
+C {lab_pin.sym} -560 670 0 1 {name=l37 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} -560 730 0 1 {name=l38 sig_type=std_logic lab=0}
+C {res.sym} -440 700 0 0 {name=rs_ox value="1k" m=1}
+C {lab_pin.sym} -440 670 0 1 {name=l39 sig_type=std_logic lab=we_ox}
+C {lab_pin.sym} -440 730 0 1 {name=l40 sig_type=std_logic lab=dl_ox}
+C {capa.sym} -320 700 0 0 {name=cdl_ox value="100n" m=1}
+C {lab_pin.sym} -320 670 0 1 {name=l41 sig_type=std_logic lab=dl_ox}
+C {lab_pin.sym} -320 730 0 1 {name=l42 sig_type=std_logic lab=ref}
+C {isource.sym} -200 700 0 0 {name=iox value="\{iin\}"}
+C {lab_pin.sym} -200 670 0 1 {name=l43 sig_type=std_logic lab=dl_ox}
+C {lab_pin.sym} -200 730 0 1 {name=l44 sig_type=std_logic lab=ref}
+C {res.sym} -80 700 0 0 {name=rs_red value="1k" m=1}
+C {lab_pin.sym} -80 670 0 1 {name=l45 sig_type=std_logic lab=we_red}
+C {lab_pin.sym} -80 730 0 1 {name=l46 sig_type=std_logic lab=dl_red}
+C {capa.sym} 40 700 0 0 {name=cdl_red value="100n" m=1}
+C {lab_pin.sym} 40 670 0 1 {name=l47 sig_type=std_logic lab=dl_red}
+C {lab_pin.sym} 40 730 0 1 {name=l48 sig_type=std_logic lab=ref}
+C {isource.sym} -800 850 0 0 {name=ired value="\{iin\}"}
+C {lab_pin.sym} -800 820 0 1 {name=l49 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -800 880 0 1 {name=l50 sig_type=std_logic lab=dl_red}
+C {loop_bias.sym} 0 -300 0 0 {name=xbias}
+C {lab_pin.sym} -80 -390 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 -370 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -350 0 0 {name=l53 sig_type=std_logic lab=bp}
+C {lab_pin.sym} -80 -330 0 0 {name=l54 sig_type=std_logic lab=bn}
+C {loop_ox.sym} 0 0 0 0 {name=xox}
+C {lab_pin.sym} -80 -90 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 -70 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -50 0 0 {name=l57 sig_type=std_logic lab=vset_ox}
+C {lab_pin.sym} -80 -30 0 0 {name=l58 sig_type=std_logic lab=we_ox}
+C {lab_pin.sym} -80 -10 0 0 {name=l59 sig_type=std_logic lab=vc_ox}
+C {lab_pin.sym} -80 10 0 0 {name=l60 sig_type=std_logic lab=vpre_ox}
+C {lab_pin.sym} -80 30 0 0 {name=l61 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -80 50 0 0 {name=l62 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} -80 70 0 0 {name=l63 sig_type=std_logic lab=tn0}
+C {lab_pin.sym} -80 90 0 0 {name=l64 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} -80 110 0 0 {name=l65 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} -80 130 0 0 {name=l66 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} -80 150 0 0 {name=l67 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} -80 170 0 0 {name=l68 sig_type=std_logic lab=bp}
+C {loop_red.sym} 500 0 0 0 {name=xred}
+C {lab_pin.sym} 420 -90 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -70 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -50 0 0 {name=l71 sig_type=std_logic lab=vset_red}
+C {lab_pin.sym} 420 -30 0 0 {name=l72 sig_type=std_logic lab=we_red}
+C {lab_pin.sym} 420 -10 0 0 {name=l73 sig_type=std_logic lab=vc_red}
+C {lab_pin.sym} 420 10 0 0 {name=l74 sig_type=std_logic lab=vpre_red}
+C {lab_pin.sym} 420 30 0 0 {name=l75 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 420 50 0 0 {name=l76 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 420 70 0 0 {name=l77 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 420 90 0 0 {name=l78 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 420 110 0 0 {name=l79 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 420 130 0 0 {name=l80 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 420 150 0 0 {name=l81 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 420 170 0 0 {name=l82 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 420 190 0 0 {name=l83 sig_type=std_logic lab=bn}
+C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param vdd=3.3
+.param iin=0
+
+* the loops are fragile at nA: tight tolerances and a start near the expected point, with no
+* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging
+.options gmin=1e-15 abstol=1e-16
+.nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
+.nodeset v(xox.gate)=0.94 v(xred.gate)=1.63
+
+.control
+* a failed operating point fails the run: the transient fallback, whose 10 us leaves the
+* double layers unsettled, is off
+optran 1 1 1 0 1u 0
+
+op
+let supply = -1e9*i(vdd)
+let off_ox = 1e3*(v(we_ox) - v(vset_ox))
+let off_red = 1e3*(v(we_red) - v(vset_red))
+let gate_ox = v(xox.gate)
+let gate_red = v(xred.gate)
+let reset_ox = 1e12*i(vpre_ox)
+let reset_red = 1e12*i(vpre_red)
+echo electrode_ox_mv = $&off_ox
+echo electrode_red_mv = $&off_red
+echo gate_ox_v = $&gate_ox
+echo gate_red_v = $&gate_red
+echo vpre_ox_pa = $&reset_ox
+echo vpre_red_pa = $&reset_red
+
+* a solution with an electrode away from its set point is not a regulating loop,
+* so it gives no supply figure
+if abs(off_ox) < 10 & abs(off_red) < 10
+  echo supply_na = $&supply
+else
+  echo loops: an electrode is off its set point, so the supply of this solution is no figure
+end
+.endc
+.end
+"}
