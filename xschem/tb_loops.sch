@@ -119,9 +119,10 @@ C {lab_pin.sym} 420 190 0 0 {name=l83 sig_type=std_logic lab=bn}
 C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param vdd=3.3
 .param iin=0
 
-* the loops are fragile at nA: tight tolerances and a start near the expected point, with no
-* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging
-.options gmin=1e-15 abstol=1e-16
+* the loops are fragile at nA: tight tolerances, a start near the expected point with no
+* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, and up to
+* 1000 Newton iterations before gmin stepping, without which hold fails at fast_hot and 20 pA
+.options gmin=1e-15 abstol=1e-16 itl1=1000
 .nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
 .nodeset v(xox.gate)=0.94 v(xred.gate)=1.63
 
@@ -151,6 +152,7 @@ if abs(off_ox) < 10 & abs(off_red) < 10
   echo supply_na = $&supply
 else
   echo loops: an electrode is off its set point, so the supply of this solution is no figure
+  echo supply_unregulated_na = $&supply
 end
 .endc
 .end

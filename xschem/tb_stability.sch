@@ -144,9 +144,10 @@ C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param 
 .param faradaic_ox=20p
 .param faradaic_red=20p
 
-* the loops are fragile at nA: tight tolerances and a start near the expected point, with no
-* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging
-.options gmin=1e-15 abstol=1e-16
+* the loops are fragile at nA: tight tolerances, a start near the expected point with no
+* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, and up to
+* 1000 Newton iterations before gmin stepping, without which hold fails at fast_hot and 20 pA
+.options gmin=1e-15 abstol=1e-16 itl1=1000
 .nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
 .nodeset v(gate_ox)=0.94 v(out_ox)=0.94 v(gate_red)=1.63 v(out_red)=1.63
 
