@@ -140,7 +140,9 @@ optran 1 1 1 0 1u 0
 * the closed reset switch carries the cascode current into vpre, so the measured current
 * is the current of vpre_ox and vpre_red, which sense_ox and sense_red turn into 1 V/A
 let current = @iox[dc]
-noise v(sense_ox) iox dec 20 1 1250
+
+* a linear sweep ends exactly at 1.25 kHz; dec 20 stops at 1.12 kHz and reads 15 % low
+noise v(sense_ox) iox lin 1250 1 1250
 let input_ox = 1e12*inoise_total
 let output_ox = 1e12*onoise_total
 let relative_ox = 100*onoise_total/current
@@ -148,7 +150,7 @@ set first = $curplot
 echo input_ox_pa = $&input_ox
 echo output_ox_pa = $&output_ox
 echo relative_ox_20pa_pct = $&relative_ox
-noise v(sense_red) ired dec 20 1 1250
+noise v(sense_red) ired lin 1250 1 1250
 let input_red = 1e12*inoise_total
 let output_red = 1e12*onoise_total
 let relative_red = 100*onoise_total/current
@@ -161,19 +163,19 @@ echo input_pa = $&worse
 * relative noise of the measured current at 2 nA and 200 nA, stepped up from the first
 alter iox dc = 2n
 alter ired dc = 2n
-noise v(sense_ox) iox dec 20 1 1250
+noise v(sense_ox) iox lin 1250 1 1250
 let relative_ox = 100*onoise_total/2e-9
 echo relative_ox_2na_pct = $&relative_ox
-noise v(sense_red) ired dec 20 1 1250
+noise v(sense_red) ired lin 1250 1 1250
 let relative_red = 100*onoise_total/2e-9
 echo relative_red_2na_pct = $&relative_red
 
 alter iox dc = 200n
 alter ired dc = 200n
-noise v(sense_ox) iox dec 20 1 1250
+noise v(sense_ox) iox lin 1250 1 1250
 let relative_ox = 100*onoise_total/2e-7
 echo relative_ox_200na_pct = $&relative_ox
-noise v(sense_red) ired dec 20 1 1250
+noise v(sense_red) ired lin 1250 1 1250
 let relative_red = 100*onoise_total/2e-7
 echo relative_red_200na_pct = $&relative_red
 .endc
