@@ -1,5 +1,5 @@
 CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red loop_bias loop_ox loop_red
-BENCHES := integrate reset trim
+BENCHES := integrate reset trim stability hold noise loops
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -158,7 +158,7 @@ CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fas
 crossings: layout netlist benches extract
 	status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in integrate reset trim; do \
+		for bench in integrate reset trim loops; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner || status=1; \
 		done; \
 	done; \
