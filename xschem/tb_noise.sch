@@ -142,17 +142,20 @@ optran 1 1 1 0 1u 0
 let current = @iox[dc]
 
 * a linear sweep ends exactly at 1.25 kHz; dec 20 stops at 1.12 kHz and reads 15 % low
+* the measured current referred to the faradaic current by the dc gain, which is 1
+* within 1 %; inoise_total divides by the gain at each frequency, which the double
+* layer takes to 1e-5 at 1 kHz
 noise v(sense_ox) iox lin 1250 1 1250
-let input_ox = 1e12*inoise_total
 let output_ox = 1e12*onoise_total
+let input_ox = output_ox
 let relative_ox = 100*onoise_total/current
 set first = $curplot
 echo input_ox_pa = $&input_ox
 echo output_ox_pa = $&output_ox
 echo relative_ox_20pa_pct = $&relative_ox
 noise v(sense_red) ired lin 1250 1 1250
-let input_red = 1e12*inoise_total
 let output_red = 1e12*onoise_total
+let input_red = output_red
 let relative_red = 100*onoise_total/current
 echo input_red_pa = $&input_red
 echo output_red_pa = $&output_red
