@@ -86,3 +86,17 @@ With the tail 30 times wider (3/20 um to 90/20 um, 180 nA) the output has no bal
 ## Stability
 
 The hand model of `doc/sizing.md` (`analysis/sizing/loop.tcl`), given this amplifier's gm, output resistance, lead resistor and gate capacitor from the run above and the cascode of the sizing table at 20 nA, gives 44.1 degrees at 24.4 Hz for the oxidation loop at 20 nA on 100 nF and 100 Ohm at typical (`make amplifiers`, commit 3989642).
+
+## Benches
+
+The loop benches are xschem testbenches (`xschem/tb_stability.sch`, `tb_hold.sch`, `tb_noise.sch`, `tb_loops.sch`) on the Randles load with the reference electrode at 0.1 V, set points 0.5 V and 2.0 V and trim code 15. `stability` breaks each loop at the cascode gate with Middlebrook's double injection, `hold` takes the electrode deviation with reset closed and over one conversion with reset open, `noise` takes the measured current's noise through the closed reset switch with the series resistor noiseless, and `loops` the supply current at zero electrode current.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| `stability` | at least 45 degrees | 29.6 to 31.3 degrees at 1 nF, 100 Ohm and 600 nA, 41.5 to 44.9 at 100 nF and 1 kOhm | `signoff sim --schematic`, commit 0185a58; on the extracted cells 9 of 27 runs end in an ngspice division error at 1 uF |
+| `hold` | at most 10 mV | 4.68 mV at most (fast_hot, 600 nA) | `signoff run`, commit 270c0f5, extracted |
+| `hold_mc` | at most 10 mV | 12.48 mV at 600 nA, 2 of 80 samples over | the same |
+| `noise` (stretch) | at most 5 pA | 1.04, 1.09 and 0.96 pA at 20 pA | the same |
+| `loops` | at most 65 nA | no operating point at zero current (R11); 42.7, 37.3 and 49.1 nA with 20 pA | `signoff sim --schematic`, commit 0185a58 |
+
+The noise check of `doc/noise_check.md` compares the noise row with a transient-noise run. The oxidation phase margin at 20 nA on 100 nF and 100 Ohm, 44.1 degrees by hand (section Stability), compares with the `stability` bench's 44.1 degrees for the oxidation loop on 100 nF and 1 kOhm at its least-margin current of 14.6 nA (schematic, commit 0185a58); the series resistance below 1 kOhm barely moves the margin there, since its zero lies above 1.6 kHz.

@@ -65,3 +65,17 @@ The runs of `doc/tolerances.md` were timed on the design of commit 026cf03 with 
 | `trim` | 4.4 | 73.3 | 1913.6 | 4.5 |
 
 With the options lines of commit c75caaf (`integrate` and `reset` at 1 pA, `trim` at 0.1 pA, the settings that ran before), the whole sign-off (`signoff run signoff/frontend.toml`, pinned with `taskset -c 0,1`, from a built `build/`) took 201.5 s of wall time and 310.7 core-seconds, of which the spec group took 196 s. It runs six bench runs (`reset` and `trim` at three corners) and two planted faults. The `integrate` bench is not run by the sign-off, because no row uses its figure. The runner's tests (`make test-tolerance`) took 1.2 s of wall time at commit a7faf5c.
+
+## Loop benches
+
+The loop benches were timed by `signoff sim signoff/frontend.toml BENCH --schematic -j 3` on three cores at commit 0185a58, on the schematics. Each time is the sum of the runs' elapsed times.
+
+| Bench | Runs | Summed (s) | Longest run (s) |
+|---|---|---|---|
+| `stability` | 27 | 336 | 16.4 |
+| `hold` | 18 | 51 | 4.6 |
+| `hold_mc` | 80 | 198 | 4.4 |
+| `noise` | 3 | 12 | 4.3 |
+| `loops` | 3 | 6 | 2.4 |
+
+A whole `signoff run signoff/frontend.toml` on the extracted cells at commit 270c0f5 (all twelve cells, the seven benches and three planted faults) took 224 s of wall time and 1,695 core-seconds on 8 cores. ngspice takes its thread count from `num_threads` and not from `OMP_NUM_THREADS`, and ran a second busy thread beside each run before, so from that commit the sign-off sets `set num_threads=1` in its `[spice]` section. `make trnoise` (outside CI) took 1,009 s on one core at commit ab7bf79, and `make amplifiers` 79 s of wall time at commit 3989642.
