@@ -154,7 +154,7 @@ shields: layout
 
 CROSSINGS := fast_hot_low slow_cold_passives_low fast_hot_passives_high slow_fast_hot fast_slow_cold
 
-# every bench at every crossing, then fail if any row missed
+# the integrator benches and the shortest loop bench at every crossing, then fail if any row missed
 crossings: layout netlist benches extract
 	status=0; \
 	for corner in $(CROSSINGS); do \
