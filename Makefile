@@ -1,5 +1,5 @@
 CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red loop_bias loop_ox loop_red
-BENCHES := integrate reset trim stability hold noise loops
+BENCHES := integrate reset trim stability hold noise loops settle
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -24,6 +24,10 @@ build/gds/loop_ox.gds: build/gds/integrator_ox.gds build/gds/ota_ox.gds
 build/gds/loop_red.gds: build/gds/integrator_red.gds build/gds/ota_red.gds
 
 netlist: $(CELLS:%=build/netlist/%.spice)
+
+# the loops' netlists carry their subcells' schematics
+build/netlist/loop_ox.spice: xschem/integrator_ox.sch xschem/ota_ox.sch xschem/ota_ox.sym
+build/netlist/loop_red.spice: xschem/integrator_red.sch xschem/ota_red.sch xschem/ota_red.sym
 
 # xschem exits 0 without a netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
