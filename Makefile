@@ -105,7 +105,7 @@ rings: layout
 	layout/check_ring build/mag/ota_red.mag vss pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_0_4 pair_0_5 pair_1_0 pair_1_1 pair_1_2 pair_1_3 pair_1_4 pair_1_5
 	layout/check_ring build/mag/ota_red.mag vss tail_0_0 tail_0_1 tail_0_2
 	layout/check_ring build/mag/ota_red.mag vss floor_0_0 floor_0_1 floor_0_2
-	layout/check_ring build/mag/ota_red.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
+	layout/check_ring build/mag/ota_red.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_1_0 replica_1_1 replica_1_2 replica_1_3 replica_1_4 replica_2_0 replica_2_1 replica_2_2 replica_2_3 replica_2_4
 	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7 sink_0_8 sink_0_9 sink_0_10 sink_0_11 sink_0_12 sink_0_13 sink_0_14 sink_0_15
 	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d1_0_0 mirror_d1_0_1 mirror_d1_0_2 mirror_d1_0_3 mirror_d1_1_0 mirror_d1_1_1 mirror_d1_1_2 mirror_d1_1_3 mirror_d1_2_0 mirror_d1_2_1 mirror_d1_2_2 mirror_d1_2_3 mirror_d1_3_0 mirror_d1_3_1 mirror_d1_3_2 mirror_d1_3_3
 	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3

@@ -30,8 +30,7 @@ if {[catch {
         [list [list mirror_array [concat $nmos {w 0.5 l 20 units {1} gate fl drains {fl} source vss prefix floor_}] vss p] \
             [list mirror_array [concat $pmos {w 0.4 l 40 units {1} gate s drains {t} source vdd prefix stage_}] vdd n 0.45]]]]
 
-    set trunks [side_channel $arrays {gate x vdd vss vset we bp vlow tail d1 d2 e1 e2 f1 fl vr s t
-        mup_1 mup_2 mup_3 mdn_1 mdn_2 mdn_3 mdn_4}]
+    set trunks [side_channel $arrays {gate x vdd vss vset we bp vlow tail d1 d2 e1 e2 f1 fl vr s t} {mup_1 mup_2 mup_3 mdn_1 mdn_2 mdn_3 mdn_4}]
     set bottom [tcl::mathfunc::min {*}[lmap array $arrays {lindex [dict get $array outline] 1}]]
     set capacitor [channel_capacitor $trunks gate x [list size 23 columns 5 rows 5 y $bottom]]
 

@@ -20,13 +20,12 @@ if {[catch {
         [list [list mirror_array [concat $nmos {w 0.4 l 20 units {1} gate fl drains {fl} source vss prefix floor_}] vss p] \
             [list mirror_array [concat $pmos {w 0.5 l 20 units {1 1} gate bp drains {vr t} source vdd prefix bias_}] vdd n 0.3]] \
         [list [list mirror_array [concat $nmos $sink] vss p] \
-            [list mirror_array [concat $nmos {w 1 l 10 units {8 1} gate vr drains {vr x} source vss prefix replica_}] vss p]] \
+            [list mirror_array [concat $nmos {w 1 l 10 units {8 1} rows 3 gate vr drains {vr x} source vss prefix replica_}] vss p]] \
         [list [list matched_pair [concat $nmos {w 10 l 2 units 4 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] vss p] \
             [list mirror_array [concat $pmos $mirror_d1] vdd n]] \
         [list [list mirror_array [concat $pmos {w 0.3 l 4 units {1} gate t drains {we} source vdd prefix settle_}] vdd n]]]]
 
-    set trunks [side_channel $arrays {gate x vdd vss vset we bp bn tail d1 d2 f1 fl vr s t
-        mup_1 mup_2 mup_3 mup_4 mdn_1 mdn_2 mdn_3}]
+    set trunks [side_channel $arrays {gate x vdd vss vset we bp bn tail d1 d2 f1 fl vr s t} {mup_1 mup_2 mup_3 mup_4 mdn_1 mdn_2 mdn_3}]
     set bottom [tcl::mathfunc::min {*}[lmap array $arrays {lindex [dict get $array outline] 1}]]
     set capacitor [channel_capacitor $trunks gate x [list size 23 columns 5 rows 5 y $bottom]]
 
