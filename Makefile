@@ -7,7 +7,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing amplifiers behavioural clean trnoise
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing amplifiers settling behavioural clean trnoise
 
 all: layout netlist benches signoff
 
@@ -217,6 +217,26 @@ sizing:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
 	tclsh analysis/sizing/sizing.tcl build/sizing > build/sizing/tables.md || { tail build/sizing/tables.md; exit 1; }
 	cat build/sizing/tables.md
+
+# settling devices on the schematics at the three binding corners, outside CI: leakage at
+# the gate that the amplifier holds at 20 pA, the kit's off-state figure, drive and hand time
+SETTLING_CORNERS := typical,tt,37,3.3,typ slow_cold,ss,0,3.0,wcs fast_hot,ff,85,3.6,bcs
+
+settling: netlist
+	@for corner in $(SETTLING_CORNERS); do \
+		set -- $$(echo $$corner | tr , ' '); \
+		dir=build/settling/$$1; mkdir -p $$dir; \
+		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+		echo "set num_threads=1" >> $$dir/.spiceinit; \
+		cp build/netlist/loop_bias.spice build/netlist/integrator_ox.spice build/netlist/integrator_red.spice \
+			build/netlist/ota_ox.spice build/netlist/ota_red.spice $$dir/; \
+		sed -e "s/mos_tt/mos_$$2/; s/^\.temp 37/.temp $$3/; s/vdd=3\.3/vdd=$$4/; s/cap_typ/cap_$$5/; s/res_typ/res_$$5/" \
+			analysis/loops/settling.sp > $$dir/settling.sp; \
+		(cd $$dir && ngspice -b settling.sp > settling.log 2>&1) || { echo "settling: ngspice failed at $$1"; exit 1; }; \
+		if grep -qiE "error|could not|aborted" $$dir/settling.log; then echo "settling: $$dir/settling.log has an error"; exit 1; fi; \
+		test $$(grep -cE "^[a-z_]+ = " $$dir/settling.log) -eq 13 || { echo "settling: $$1 printed too few figures"; exit 1; }; \
+		echo "$$1 $$(grep -E '^[a-z_]+ = ' $$dir/settling.log | tr '\n' ' ')"; \
+	done
 
 # loop amplifiers on their schematics, three corners and a widened tail, outside CI
 amplifiers: netlist
