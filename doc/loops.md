@@ -79,7 +79,7 @@ After a settling event the electrode rests where the branch stops, within the 7 
 
 ### Figures
 
-From `make settling` (schematics, `analysis/loops/settling.sp`, commit SETTLING_COMMIT), with the loops settled at 20 pA on the Randles load. The leakage is the current of a copy of the settling device whose gate follows the gate `t` that the amplifier holds and whose drain follows the electrode. The kit's off-state figure is the same device with its gate on its source. The drive is the device's current with its gate on, the electrode 100 mV and 10 mV off (0.6 V and 0.51 V; 1.9 V and 1.99 V). The hand time is 100 nF times the current's reciprocal integrated over 100 mV to 10 mV (Simpson's rule on three points).
+From `make settling` (schematics, `analysis/loops/settling.sp`, commit 1f92d42), with the loops settled at 20 pA on the Randles load. The leakage is the current of a copy of the settling device whose gate follows the gate `t` that the amplifier holds and whose drain follows the electrode. The kit's off-state figure is the same device with its gate on its source. The drive is the device's current with its gate on, the electrode 100 mV and 10 mV off (0.6 V and 0.51 V; 1.9 V and 1.99 V). The hand time is 100 nF times the current's reciprocal integrated over 100 mV to 10 mV (Simpson's rule on three points).
 
 | Corner | Sink leakage (fA) | Kit, gate on source (fA) | Source leakage (fA) | Kit, gate on source (fA) | Sink drive 100/10 mV off (uA) | Source drive 100/10 mV off (uA) | Hand time ox/red (ms) |
 |---|---|---|---|---|---|---|---|
