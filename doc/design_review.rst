@@ -56,9 +56,9 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - A settling path in each channel drives the electrode the other way from its cascode (a sink to ``vss`` in the oxidation channel, a source from ``vdd`` in the reduction channel). It is fed from a second output branch of the same OTA, so one loop sets both directions and nothing is handed over. It conducts only once the cascode is below about 1 pA and must drive at least 1 uA.
      - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The fix needs the OTA with its settling branch (``ota_ox``, ``ota_red``, ``loop_ox``, ``loop_red``) and the ``settle`` bench (10 mV in 10 ms, own row), and the path's off-state leakage joins the leakage budget. The case is also one of the second review of the plan.
    * - R12
-     - open
-     - The loop gain is no larger than the electrode row needs, the cascode gate is filtered above the loop crossover, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.
-     - Needs the OTA and the ``noise`` bench at 20 pA, 2 nA and 200 nA, one transient-noise conversion at 20 pA against the .noise figure, and the ``stability`` bench. None is built (``parcel:bench:noise``, ``parcel:review:noise_double_layer``). The hand figure of ``doc/sizing.md`` (``make sizing``, commit 0fb0485) gives 4.8 % (ox) and 3.1 % (red) of 1-sigma noise on one 20 pA conversion for the OTA candidates, against 1 %, from their flicker noise (``parcel:sizing:noise``). The case is also one of the second review of the plan.
+     - loops built, noise open
+     - The loop gain is about 100 (oxidation) and 200 (reduction), the cascode gate carries about 20 pF with a MOS lead resistor, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.
+     - The ``noise`` bench on the extracted loops reads 1.04, 1.09 and 0.96 pA over 1 Hz to 1.25 kHz at 20 pA (typical, slow_cold, fast_hot; ``signoff run``, commit 270c0f5), inside the 5 pA stretch row, and ``make trnoise`` agrees within 6 % (``doc/noise_check.md``). That is 5 % of 20 pA against the plan's 1 % for one conversion (``parcel:noise:one_conversion``). ``stability`` misses 45 degrees at 1 nF and 100 Ohm (``frontend:spec:stability``, ``doc/loops.md``).
    * - R13
      - open
      - ``supply_ua`` is averaged from the falling edge of ``frame`` to the later decision, and the wake-up average from the falling edge of ``pd`` is printed beside it.
@@ -88,14 +88,14 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - The period rule P S below 1 % holds from 1 us to 760.8 us. Before 1 us the 10 ns floor costs up to 3 % at 600 nA, which the budget carries, and from 760.8 us to 775 us the period is a fixed 100 ns. The trim line carries the calibration's quantisation of up to 0.8 %.
      - ``analysis/clock.tcl`` holds P S below 1 % from 1.01 us to 760.8 us (worst 0.9998 %), keeps the 10 ns floor before 1 us and 100 ns from 760.8 us to 775 us, and ``tests/analysis/run`` checks P/t before 1 us at 600 nA (3.000 %) and 200 nA (1.000 %), both exactly on the plan's figures (``doc/analysis.md``). The conversion bench at 600 nA and 200 nA is not built.
    * - R20
-     - open
-     - The ``weak_ota`` patch mis-sizes the OTA tail far enough that the hand analysis shows the gain falling below what the electrode row needs. If no size does, the fault stays in ``signoff/pending`` with that analysis, and the design is not weakened.
-     - Needs the OTA, the ``hold`` bench and the conversion bench. None is built, and the fault is not planted (``parcel:fault:weak_ota``). By hand on the input-stage candidates (``doc/sizing.md``), a tail 1000 times wider cuts the oxidation OTA's gain to 18 to 20 against the 25 to 30 that the ``electrode`` row needs, while the reduction OTA keeps a gain above 100 up to that size.
+     - planted, not caught
+     - The ``weak_ota`` patch draws the oxidation tail 30 times wider (89.25/20 um), where ``make amplifiers`` (commit 3989642) finds no balance of the output over the gate span, so the loop cannot hold the electrode at the low gate currents. The design is not weakened.
+     - ``[[fault]] weak_ota`` against ``hold``. The patched copy does not build inside the sign-off: an incremental rebuild of ``loop_ox`` after ``ota_ox`` reads the integrator's 0.3 um pmos as 0.29 um, also at commit 0b7acbe, while a clean build is correct (``frontend:faults:weak_ota``). The entry against the ``electrode`` row needs the conversion bench.
    * - R21
      - integrators timed, front end open
      - A whole sign-off stays under about 80 core-minutes of simulation, which sets about 30 s for each full-frame 20 pA conversion. A bench that would push CI past 45 minutes on 2 cores is cut down before it is added.
      - ``doc/runtimes.md`` gives 325 core-seconds for a whole ``signoff run`` of the integrators, and 218 s of wall time for a clean-clone CI run pinned to 2 cores, on commit 856b6fc. The 30 s figure needs the conversion bench on the front end.
    * - R22
-     - open
-     - The loop has two poles, the OTA output pole on the cascode gate and the electrode pole. About 20 pF on the gate sets the output pole, and a lead zero sits no more than about five times above it, made without a 70 MOhm rppd resistor. The OTA's balanced output is centred in the gate range.
-     - The hand figure is in ``doc/sizing.md`` (``make sizing``, commit 0fb0485): over the grid the worst margin of the candidate loops is 10 to 11 degrees without a lead, 36 to 37 degrees with the zero ten times above the output pole and 49 degrees with it five times above, against 13, 37.5 and 50 degrees for the plan's probe case in the same model. The OTA, the loop cells, the ``stability`` bench (45 degrees or more at every binding corner) and the ``hold`` bench are not built (``parcel:cell:ota``, ``parcel:bench:stability``).
+     - loops built, margin open
+     - The loop has two poles, the OTA output pole on the cascode gate and the electrode pole. About 20 pF of MIM on the gate sets the output pole, and a weak-inversion MOS resistor of 140 to 200 MOhm in series puts the lead zero about six times above it. The OTA's balanced output is centred in the gate range by a floor under its sink mirror.
+     - ``stability`` on the schematics (``signoff sim --schematic``, commit 0185a58): 29.6 to 31.3 degrees at 1 nF, 100 Ohm and 600 nA, 41.5 to 44.9 at 100 nF and 1 kOhm, against 45 (``frontend:spec:stability``). The hand model gives 44.1 degrees at 20 nA on 100 nF against the bench's 44.1 at its least-margin current (``doc/loops.md``). ``hold`` is met (4.68 mV at most, extracted, commit 270c0f5).
