@@ -1,5 +1,5 @@
 CELLS := integrator_ox integrator_red mirror_1124 mirror_11 mirror_14 pair_10 route_100 ota_ox ota_red loop_bias loop_ox loop_red
-BENCHES := integrate reset trim stability hold noise loops settle
+BENCHES := integrate reset trim stability hold noise loops
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/frontend.toml
@@ -7,7 +7,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing amplifiers settling behavioural clean trnoise
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing amplifiers behavioural clean trnoise
 
 all: layout netlist benches signoff
 
@@ -97,24 +97,20 @@ rings: layout
 	layout/check_ring build/mag/ota_ox.mag vss load_d2_0_0 load_d2_0_1 load_d2_0_2 load_d2_1_0 load_d2_1_1 load_d2_1_2
 	layout/check_ring -n build/mag/ota_ox.mag tail pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_1_0 pair_1_1 pair_1_2 pair_1_3
 	layout/check_ring -n build/mag/ota_ox.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_0_6
-	layout/check_ring build/mag/ota_ox.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10 replica_0_11
-	layout/check_ring build/mag/ota_ox.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7 sink_0_8 sink_0_9 sink_0_10 sink_0_11 sink_0_12 sink_0_13 sink_0_14 sink_0_15 sink_0_16 sink_0_17
-	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e2_0_0 mirror_e2_0_1 mirror_e2_0_2 mirror_e2_0_3 mirror_e2_0_4 mirror_e2_0_5 mirror_e2_1_0 mirror_e2_1_1 mirror_e2_1_2 mirror_e2_1_3 mirror_e2_1_4 mirror_e2_1_5
+	layout/check_ring build/mag/ota_ox.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
+	layout/check_ring build/mag/ota_ox.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
+	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e2_0_0 mirror_e2_0_1 mirror_e2_0_2 mirror_e2_0_3 mirror_e2_0_4
 	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e1_0_0 mirror_e1_0_1 mirror_e1_0_2 mirror_e1_1_0 mirror_e1_1_1 mirror_e1_1_2
 	layout/check_ring build/mag/ota_ox.mag vss floor_0_0 floor_0_1 floor_0_2
-	layout/check_ring build/mag/ota_ox.mag vss settle_0_0 settle_0_1 settle_0_2
-	layout/check_ring -n build/mag/ota_ox.mag vdd stage_0_0 stage_0_1 stage_0_2
 	layout/check_ring build/mag/ota_ox.mag vss load_d1_0_0 load_d1_0_1 load_d1_0_2 load_d1_1_0 load_d1_1_1 load_d1_1_2
 	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d2_0_0 mirror_d2_0_1 mirror_d2_0_2 mirror_d2_1_0 mirror_d2_1_1 mirror_d2_1_2
 	layout/check_ring build/mag/ota_red.mag vss pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_0_4 pair_0_5 pair_1_0 pair_1_1 pair_1_2 pair_1_3 pair_1_4 pair_1_5
 	layout/check_ring build/mag/ota_red.mag vss tail_0_0 tail_0_1 tail_0_2
 	layout/check_ring build/mag/ota_red.mag vss floor_0_0 floor_0_1 floor_0_2
-	layout/check_ring build/mag/ota_red.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_1_0 replica_1_1 replica_1_2 replica_1_3 replica_1_4 replica_2_0 replica_2_1 replica_2_2 replica_2_3 replica_2_4
-	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7 sink_0_8 sink_0_9 sink_0_10 sink_0_11 sink_0_12 sink_0_13 sink_0_14 sink_0_15
-	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d1_0_0 mirror_d1_0_1 mirror_d1_0_2 mirror_d1_0_3 mirror_d1_1_0 mirror_d1_1_1 mirror_d1_1_2 mirror_d1_1_3 mirror_d1_2_0 mirror_d1_2_1 mirror_d1_2_2 mirror_d1_2_3 mirror_d1_3_0 mirror_d1_3_1 mirror_d1_3_2 mirror_d1_3_3
-	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3
-	layout/check_ring build/mag/ota_red.mag vss stage_0_0 stage_0_1 stage_0_2
-	layout/check_ring -n build/mag/ota_red.mag vdd settle_0_0 settle_0_1 settle_0_2
+	layout/check_ring build/mag/ota_red.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
+	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
+	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d1_0_0 mirror_d1_0_1 mirror_d1_0_2 mirror_d1_0_3 mirror_d1_0_4
+	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2
 	layout/check_ring build/mag/loop_bias.mag vss r0 r1 r2 r3 ms n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7
 	layout/check_ring -n build/mag/loop_bias.mag vdd mpu p0_0 p0_1 p0_2 p0_3
 	layout/check_ring build/mag/loop_ox.mag vss xint xota
@@ -129,17 +125,16 @@ centroids: layout
 	layout/check_centroid -array load_d2_ build/mag/ota_ox.mag d2 e2
 	layout/check_centroid -array pair_ build/mag/ota_ox.mag d1 d2
 	layout/check_centroid -array bias_ build/mag/ota_ox.mag tail vr
-	layout/check_centroid -array replica_ build/mag/ota_ox.mag vr x t
-	layout/check_centroid -array sink_ build/mag/ota_ox.mag f1 gate s mdn_2 mdn_4
-	layout/check_centroid -array mirror_e2_ build/mag/ota_ox.mag e2 gate mup_1 mup_3
+	layout/check_centroid -array replica_ build/mag/ota_ox.mag vr x
+	layout/check_centroid -array sink_ build/mag/ota_ox.mag f1 gate
+	layout/check_centroid -array mirror_e2_ build/mag/ota_ox.mag e2 gate
 	layout/check_centroid -array mirror_e1_ build/mag/ota_ox.mag e1 f1
 	layout/check_centroid -array load_d1_ build/mag/ota_ox.mag d1 e1
 	layout/check_centroid -array mirror_d2_ build/mag/ota_red.mag d2 f1
 	layout/check_centroid -array pair_ build/mag/ota_red.mag d1 d2
 	layout/check_centroid -array replica_ build/mag/ota_red.mag vr x
-	layout/check_centroid -array sink_ build/mag/ota_red.mag f1 gate mdn_1 mdn_3
-	layout/check_centroid -array mirror_d1_ build/mag/ota_red.mag d1 gate mup_1 mup_3 s
-	layout/check_centroid -array bias_ build/mag/ota_red.mag vr t
+	layout/check_centroid -array sink_ build/mag/ota_red.mag f1 gate
+	layout/check_centroid -array mirror_d1_ build/mag/ota_red.mag d1 gate
 	layout/check_centroid -array n build/mag/loop_bias.mag bn bp x
 	layout/check_centroid -array p build/mag/loop_bias.mag bp bn
 
@@ -217,26 +212,6 @@ sizing:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
 	tclsh analysis/sizing/sizing.tcl build/sizing > build/sizing/tables.md || { tail build/sizing/tables.md; exit 1; }
 	cat build/sizing/tables.md
-
-# settling devices on the schematics at the three binding corners, outside CI: leakage at
-# the gate that the amplifier holds at 20 pA, the kit's off-state figure, drive and hand time
-SETTLING_CORNERS := typical,tt,37,3.3,typ slow_cold,ss,0,3.0,wcs fast_hot,ff,85,3.6,bcs
-
-settling: netlist
-	@for corner in $(SETTLING_CORNERS); do \
-		set -- $$(echo $$corner | tr , ' '); \
-		dir=build/settling/$$1; mkdir -p $$dir; \
-		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
-		echo "set num_threads=1" >> $$dir/.spiceinit; \
-		cp build/netlist/loop_bias.spice build/netlist/integrator_ox.spice build/netlist/integrator_red.spice \
-			build/netlist/ota_ox.spice build/netlist/ota_red.spice $$dir/; \
-		sed -e "s/mos_tt/mos_$$2/; s/^\.temp 37/.temp $$3/; s/vdd=3\.3/vdd=$$4/; s/cap_typ/cap_$$5/; s/res_typ/res_$$5/" \
-			analysis/loops/settling.sp > $$dir/settling.sp; \
-		(cd $$dir && ngspice -b settling.sp > settling.log 2>&1) || { echo "settling: ngspice failed at $$1"; exit 1; }; \
-		if grep -qiE "error|could not|aborted" $$dir/settling.log; then echo "settling: $$dir/settling.log has an error"; exit 1; fi; \
-		test $$(grep -cE "^[a-z_]+ = " $$dir/settling.log) -eq 13 || { echo "settling: $$1 printed too few figures"; exit 1; }; \
-		echo "$$1 $$(grep -E '^[a-z_]+ = ' $$dir/settling.log | tr '\n' ' ')"; \
-	done
 
 # loop amplifiers on their schematics, three corners and a widened tail, outside CI
 amplifiers: netlist

@@ -52,9 +52,9 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - Superseded by R12. The noise bench keeps the double layer and leaves out only the series resistor's own noise, which the datasheet states beside the row.
      - Needs the noise bench. Not built.
    * - R11
-     - open
-     - A settling path in each channel drives the electrode the other way from its cascode (a sink to ``vss`` in the oxidation channel, a source from ``vdd`` in the reduction channel). It is fed from a second output branch of the same OTA, so one loop sets both directions and nothing is handed over. It conducts only once the cascode is below about 1 pA and must drive at least 1 uA.
-     - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The fix needs the OTA with its settling branch (``ota_ox``, ``ota_red``, ``loop_ox``, ``loop_red``) and the ``settle`` bench (10 mV in 10 ms, own row), and the path's off-state leakage joins the leakage budget. The case is also one of the second review of the plan.
+     - built on a branch, open
+     - A settling path in each channel drives the electrode the other way from its cascode (a sink to ``vpre_red`` in the oxidation channel, a source from ``vdd`` in the reduction channel). It is fed from a second output branch of the same OTA, a copy of its output stage at 1:1.25, so one input pair sets both directions and nothing is handed over. It conducts only once the cascode has stopped and drives 3 uA to 7.7 uA.
+     - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The settling path and the ``settle`` bench are built through layout on the branch ``settling`` (commit 13f68d2), where the electrodes settle from 100 mV on the wrong side in 1.9 ms to 8.9 ms on the extracted cells, but they are not merged, because the loops' operating point at 20 pA is not robust with the second branch (``parcel:bench:settle``, ``parcel:review:one_way_loops``).
    * - R12
      - loops built, noise open
      - The loop gain is about 100 (oxidation) and 200 (reduction), the cascode gate carries about 20 pF with a MOS lead resistor, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.

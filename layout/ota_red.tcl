@@ -5,27 +5,18 @@ if {[catch {
     set nmos {device sg13_hv_nmos}
     set pmos {device sg13_hv_pmos}
 
-    # The series stacks of the second branch share the arrays of the devices
-    # they copy, each unit turned so that no net is both a source and a drain.
-    set sink {w 20 l 1.2 units {2 4 2 2 2 2} gate f1 drains {f1 gate mdn_3 mdn_3 mdn_1 mdn_1}
-        source {fl fl fl mdn_2 mdn_2 s} prefix sink_}
-    set mirror_d1 {w 0.4 l 30 units {1 2 1 1 1 1 1} gate d1 drains {d1 gate mup_1 mup_1 mup_3 mup_3 s}
-        source {vdd vdd vdd mup_2 mup_2 mup_4 mup_4} pattern {{2 4} {1 0} {6 1} {5 3}} prefix mirror_d1_}
-
     # shelves bottom to top, the capacitor beside them from the foot up
     set arrays [stack_arrays [list \
         [list [list mirror_array [concat $pmos {w 0.4 l 30 units {1 1} rows 2 gate d2 drains {d2 f1} source vdd prefix mirror_d2_}] vdd n] \
-            [list mirror_array [concat $nmos {w 3 l 10 units {1} gate bn drains {tail} source vss prefix tail_}] vss p] \
-            [list mirror_array [concat $nmos {w 0.4 l 4 units {1} gate s drains {t} source fl prefix stage_}] vss p 0.85]] \
+            [list mirror_array [concat $nmos {w 3 l 10 units {1} gate bn drains {tail} source vss prefix tail_}] vss p]] \
         [list [list mirror_array [concat $nmos {w 0.4 l 20 units {1} gate fl drains {fl} source vss prefix floor_}] vss p] \
-            [list mirror_array [concat $pmos {w 0.5 l 20 units {1 1} gate bp drains {vr t} source vdd prefix bias_}] vdd n 0.3]] \
-        [list [list mirror_array [concat $nmos $sink] vss p] \
-            [list mirror_array [concat $nmos {w 1 l 10 units {8 1} rows 3 gate vr drains {vr x} source vss prefix replica_}] vss p]] \
-        [list [list matched_pair [concat $nmos {w 10 l 2 units 4 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] vss p] \
-            [list mirror_array [concat $pmos $mirror_d1] vdd n]] \
-        [list [list mirror_array [concat $pmos {w 0.3 l 4 units {1} gate t drains {we} source vdd prefix settle_}] vdd n]]]]
+            [list mirror_array [concat $pmos {w 0.5 l 20 units {1} gate bp drains {vr} source vdd prefix bias_}] vdd n 0.3]] \
+        [list [list mirror_array [concat $nmos {w 20 l 1.2 units {2 4} gate f1 drains {f1 gate} source fl prefix sink_}] vss p] \
+            [list mirror_array [concat $nmos {w 1 l 10 units {8 1} gate vr drains {vr x} source vss prefix replica_}] vss p]] \
+        [list [list mirror_array [concat $pmos {w 0.4 l 30 units {1 2} gate d1 drains {d1 gate} source vdd prefix mirror_d1_}] vdd n]] \
+        [list [list matched_pair [concat $nmos {w 10 l 2 units 4 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] vss p]]]]
 
-    set trunks [side_channel $arrays {gate x vdd vss vset we bp bn tail d1 d2 f1 fl vr s t} {mup_1 mup_2 mup_3 mup_4 mdn_1 mdn_2 mdn_3}]
+    set trunks [side_channel $arrays {gate x vdd vss vset we bp bn tail d1 d2 f1 fl vr}]
     set bottom [tcl::mathfunc::min {*}[lmap array $arrays {lindex [dict get $array outline] 1}]]
     set capacitor [channel_capacitor $trunks gate x [list size 23 columns 5 rows 5 y $bottom]]
 

@@ -39,5 +39,3 @@ C {iopin.sym} -300 300 0 0 {name=p28 lab=trim_n2}
 C {iopin.sym} -300 330 0 0 {name=p29 lab=trim_n3}
 C {iopin.sym} -300 360 0 0 {name=p30 lab=trim_n4}
 C {iopin.sym} -300 390 0 0 {name=p31 lab=bp}
-C {lab_pin.sym} 120 30 0 0 {name=p32 sig_type=std_logic lab=vlow}
-C {iopin.sym} -300 420 0 0 {name=p33 lab=vlow}

@@ -262,135 +262,3 @@ C {iopin.sym} -300 90 0 0 {name=p93 lab=we}
 C {iopin.sym} -300 120 0 0 {name=p94 lab=gate}
 C {iopin.sym} -300 150 0 0 {name=p95 lab=bp}
 C {iopin.sym} -300 180 0 0 {name=p96 lab=bn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=mup0
-w=0.4u
-l=30u
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 930 0 1 {name=p300 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 900 0 0 {name=p301 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 870 0 1 {name=p302 sig_type=std_logic lab=mup_1}
-C {lab_pin.sym} 20 900 0 1 {name=p303 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=mup1
-w=0.4u
-l=30u
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 930 0 1 {name=p304 sig_type=std_logic lab=mup_1}
-C {lab_pin.sym} 180 900 0 0 {name=p305 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 220 870 0 1 {name=p306 sig_type=std_logic lab=mup_2}
-C {lab_pin.sym} 220 900 0 1 {name=p307 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=mup2
-w=0.4u
-l=30u
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 930 0 1 {name=p308 sig_type=std_logic lab=mup_2}
-C {lab_pin.sym} 380 900 0 0 {name=p309 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 420 870 0 1 {name=p310 sig_type=std_logic lab=mup_3}
-C {lab_pin.sym} 420 900 0 1 {name=p311 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=mup3
-w=0.4u
-l=30u
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 930 0 1 {name=p312 sig_type=std_logic lab=mup_3}
-C {lab_pin.sym} 580 900 0 0 {name=p313 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 620 870 0 1 {name=p314 sig_type=std_logic lab=mup_4}
-C {lab_pin.sym} 620 900 0 1 {name=p315 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=mup4
-w=0.4u
-l=30u
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 930 0 1 {name=p316 sig_type=std_logic lab=mup_4}
-C {lab_pin.sym} 780 900 0 0 {name=p317 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 820 870 0 1 {name=p318 sig_type=std_logic lab=s}
-C {lab_pin.sym} 820 900 0 1 {name=p319 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=mdn0
-w=40u
-l=1.2u
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 870 0 1 {name=p320 sig_type=std_logic lab=s}
-C {lab_pin.sym} 980 900 0 0 {name=p321 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 1020 930 0 1 {name=p322 sig_type=std_logic lab=mdn_1}
-C {lab_pin.sym} 1020 900 0 1 {name=p323 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1050 0 0 {name=mdn1
-w=40u
-l=1.2u
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1020 0 1 {name=p324 sig_type=std_logic lab=mdn_1}
-C {lab_pin.sym} -20 1050 0 0 {name=p325 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 20 1080 0 1 {name=p326 sig_type=std_logic lab=mdn_2}
-C {lab_pin.sym} 20 1050 0 1 {name=p327 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1050 0 0 {name=mdn2
-w=40u
-l=1.2u
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1020 0 1 {name=p328 sig_type=std_logic lab=mdn_2}
-C {lab_pin.sym} 180 1050 0 0 {name=p329 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 220 1080 0 1 {name=p330 sig_type=std_logic lab=mdn_3}
-C {lab_pin.sym} 220 1050 0 1 {name=p331 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1050 0 0 {name=mdn3
-w=40u
-l=1.2u
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1020 0 1 {name=p332 sig_type=std_logic lab=mdn_3}
-C {lab_pin.sym} 380 1050 0 0 {name=p333 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 420 1080 0 1 {name=p334 sig_type=std_logic lab=fl}
-C {lab_pin.sym} 420 1050 0 1 {name=p335 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1050 0 0 {name=mi
-w=0.4u
-l=4u
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 1020 0 1 {name=p336 sig_type=std_logic lab=t}
-C {lab_pin.sym} 580 1050 0 0 {name=p337 sig_type=std_logic lab=s}
-C {lab_pin.sym} 620 1080 0 1 {name=p338 sig_type=std_logic lab=fl}
-C {lab_pin.sym} 620 1050 0 1 {name=p339 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1050 0 0 {name=mib
-w=0.5u
-l=20u
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1080 0 1 {name=p340 sig_type=std_logic lab=t}
-C {lab_pin.sym} 780 1050 0 0 {name=p341 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 820 1020 0 1 {name=p342 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1050 0 1 {name=p343 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1050 0 0 {name=ms
-w=0.3u
-l=4u
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 1080 0 1 {name=p344 sig_type=std_logic lab=we}
-C {lab_pin.sym} 980 1050 0 0 {name=p345 sig_type=std_logic lab=t}
-C {lab_pin.sym} 1020 1020 0 1 {name=p346 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1050 0 1 {name=p347 sig_type=std_logic lab=vdd}

@@ -100,7 +100,6 @@ C {lab_pin.sym} -80 110 0 0 {name=l65 sig_type=std_logic lab=tn2}
 C {lab_pin.sym} -80 130 0 0 {name=l66 sig_type=std_logic lab=tn3}
 C {lab_pin.sym} -80 150 0 0 {name=l67 sig_type=std_logic lab=tn4}
 C {lab_pin.sym} -80 170 0 0 {name=l68 sig_type=std_logic lab=bp}
-C {lab_pin.sym} -80 190 0 0 {name=lvlow sig_type=std_logic lab=vpre_red}
 C {loop_red.sym} 500 0 0 0 {name=xred}
 C {lab_pin.sym} 420 -90 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -70 0 0 {name=l70 sig_type=std_logic lab=vss}
@@ -121,15 +120,11 @@ C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param 
 .param iin=0
 
 * the loops are fragile at nA: tight tolerances, a start near the expected point with no
-* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, up to
-* 5000 Newton iterations before gmin stepping, 1e15 Ohm from every node to ground (0.5 fA
-* at the electrode), and the settling branch started off (s and t named as in the schematic
-* and as in the extraction); without these slow_cold and fast_hot find no operating point
-.options gmin=1e-15 abstol=1e-16 itl1=5000 rshunt=1e15
+* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, and up to
+* 1000 Newton iterations before gmin stepping, without which hold fails at fast_hot and 20 pA
+.options gmin=1e-15 abstol=1e-16 itl1=1000
 .nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
 .nodeset v(xox.gate)=0.94 v(xred.gate)=1.63
-.nodeset v(xox.xota.t)=0 v(xox.xota_t)=0 v(xred.xota.t)=3.6 v(xred.xota_t)=3.6
-.nodeset v(xox.xota.s)=3.6 v(xox.xota_s)=3.6
 
 .control
 * a failed operating point fails the run: the transient fallback, whose 10 us leaves the

@@ -104,7 +104,6 @@ C {lab_pin.sym} -80 -50 0 0 {name=l65 sig_type=std_logic lab=vset_ox}
 C {lab_pin.sym} -80 -30 0 0 {name=l66 sig_type=std_logic lab=we_ox}
 C {lab_pin.sym} -80 -10 0 0 {name=l67 sig_type=std_logic lab=out_ox}
 C {lab_pin.sym} -80 10 0 0 {name=l68 sig_type=std_logic lab=bp}
-C {lab_pin.sym} -80 30 0 0 {name=lvlow sig_type=std_logic lab=vpre_red}
 C {integrator_ox.sym} 300 0 0 0 {name=xint_ox}
 C {lab_pin.sym} 220 -90 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -70 0 0 {name=l70 sig_type=std_logic lab=we_ox}
@@ -146,15 +145,11 @@ C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param 
 .param faradaic_red=20p
 
 * the loops are fragile at nA: tight tolerances, a start near the expected point with no
-* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, up to
-* 5000 Newton iterations before gmin stepping, 1e15 Ohm from every node to ground (0.5 fA
-* at the electrode), and the settling branch started off (s and t named as in the schematic
-* and as in the extraction); without these slow_cold and fast_hot find no operating point
-.options gmin=1e-15 abstol=1e-16 itl1=5000 rshunt=1e15
+* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, and up to
+* 1000 Newton iterations before gmin stepping, without which hold fails at fast_hot and 20 pA
+.options gmin=1e-15 abstol=1e-16 itl1=1000
 .nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
 .nodeset v(gate_ox)=0.94 v(out_ox)=0.94 v(gate_red)=1.63 v(out_red)=1.63
-.nodeset v(xota_ox.t)=0 v(xota_ox_t)=0 v(xota_red.t)=3.6 v(xota_red_t)=3.6
-.nodeset v(xota_ox.s)=3.6 v(xota_ox_s)=3.6
 
 .control
 * a failed operating point fails the run: the transient fallback, whose 10 us leaves the

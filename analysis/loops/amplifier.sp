@@ -13,8 +13,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 bp bn loop_bias
 vset_ox vset_ox 0 0.5
 vwe_ox we_ox 0 dc 0.5 ac 1
-xota_ox vdd 0 vset_ox we_ox out_ox bp vlow ota_ox
-vlow vlow 0 0.2
+xota_ox vdd 0 vset_ox we_ox out_ox bp ota_ox
 lfeed_ox out_ox gate_ox 1e6
 vgate_ox gate_ox 0 1.2
 vset_red vset_red 0 2.0

@@ -64,40 +64,24 @@ proc stack_arrays {shelves} {
     return $stacked
 }
 
-# side_channel ARRAYS ORDER ?LOCAL?: a metal4 trunk for each net of ORDER,
-# from the left, beside the left end of the arrays of stack_arrays
+# side_channel ARRAYS ORDER: a metal4 trunk for each net of ORDER, from the
+# left, beside the left end of the arrays of stack_arrays
 #
 # Every bus leaves at its top end on metal5 straight to the left, over the
 # array, and drops onto its trunk.  A ring tied through a metal1 tab leaves
-# from the tab in the same way.  A net of LOCAL stays inside its one array,
-# with no stub and no trunk, and is labelled at the top of its bus.  Returns
-# net -> {x low high} of each trunk, low and high being the lowest and
-# highest points on it.
-proc side_channel {arrays order {local {}}} {
+# from the tab in the same way.  Returns net -> {x low high} of each trunk,
+# low and high being the lowest and highest points on it.
+proc side_channel {arrays order} {
     variable ::side_channel::gap
     variable ::side_channel::width
     variable ::side_channel::pitch
 
-    foreach net $local {
-        if {$net in $order} {
-            error "net $net is both local and in the side channel"
-        }
-    }
-
     # points on the nets
     set points {}
     set left {}
-    set labels {}
     foreach array $arrays {
         dict for {net bus} [dict get $array buses] {
             lassign $bus bus_x low end
-            if {$net in $local} {
-                if {[dict exists $labels $net]} {
-                    error "local net $net has buses in two arrays"
-                }
-                dict set labels $net [list $bus_x [expr {$end - 0.2}]]
-                continue
-            }
             lappend points [list $net $bus_x [expr {$end - $width / 2.0}] 4]
         }
         lassign [dict get $array tie] net layer tie_x tie_y
@@ -148,18 +132,6 @@ proc side_channel {arrays order {local {}}} {
         }
         dict set trunks $net [list $trunk_x $low $high]
     }
-
-    # local nets
-    foreach net $local {
-        if {![dict exists $labels $net]} {
-            error "local net $net has no bus"
-        }
-        lassign [dict get $labels $net] x y
-        box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
-            [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-        label $net c m4
-    }
-    select clear
 
     # trunks
     set half [expr {$width / 2.0}]

@@ -116,8 +116,8 @@ proc unit_array::pattern {units rows} {
 # unit_array DEVICE W L PATTERN GATES DRAINS SOURCE X Y PREFIX
 #
 # Rows of equal single-finger units with a dummy at both ends of every row.
-# PATTERN gives the device index of each unit, or -1 for a dummy, and GATES
-# and DRAINS a net for each device.  Gates go down on metal2 risers to metal3 tracks below their
+# PATTERN gives the device index of each unit, GATES and DRAINS a net for
+# each device.  Gates go down on metal2 risers to metal3 tracks below their
 # row, drains and sources up to metal3 tracks above it, every riser of a row
 # the same length.  Each net also has a metal4 bus at one side of the array,
 # alternately left and right, joining its tracks of all rows.  SOURCE is one
@@ -158,7 +158,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
             error "rows of the pattern differ in length"
         }
         foreach k $row {
-            if {$k < -1 || $k >= [llength $drains]} {
+            if {$k < 0 || $k >= [llength $drains]} {
                 error "pattern names device $k, which has no drain net"
             }
         }

@@ -13,14 +13,14 @@ proc bare_array {buses {tab {}}} {
     return $array
 }
 
-# expect NAME pass|FAIL REASON ARRAYS ORDER ?LOCAL?
+# expect NAME pass|FAIL REASON ARRAYS ORDER
 set misses 0
 set number 0
-proc expect {name verdict reason arrays order {local {}}} {
+proc expect {name verdict reason arrays order} {
     global misses number
     cellname create case[incr number]
     load case$number
-    set failed [catch {side_channel $arrays $order $local} message]
+    set failed [catch {side_channel $arrays $order} message]
     if {$verdict eq "pass"} {
         set good [expr {!$failed}]
     } else {
@@ -50,14 +50,6 @@ expect tab_apart pass {} [list $a [bare_array {} {8 10.8}]] {a vss}
 expect no_trunk FAIL "net b has no trunk" [list $a [bare_array {{b 10 14}}]] {a}
 expect garbled FAIL "" [list $a [dict create outline {0 0 20 12} tie {vss m4 0 0} buses {b 10}]] {a b}
 expect no_stub FAIL "net b of the side channel reaches no array" [list $a] {a b}
-
-# a local net has no stub, so it may stand close to another net's stub
-expect local_close pass {} [list $a [bare_array {{m 10 10.6}}]] {a} {m}
-expect local_twice FAIL "local net m has buses in two arrays" \
-    [list $a [bare_array {{m 10 14}}] [bare_array {{m 10 18}}]] {a} {m}
-expect local_in_order FAIL "net m is both local and in the side channel" \
-    [list $a [bare_array {{m 10 14}}]] {a m} {m}
-expect local_no_bus FAIL "local net m has no bus" [list $a] {a} {m}
 
 puts "side channel cases done, $misses missed"
 exit 0

@@ -1,169 +1,0 @@
-v {xschem version=3.4.8RC file_version=1.3}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {electrode deviation of both loops with reset closed and over one conversion with reset open} -800 -600 0 0 0.4 0.4 {}
-C {vsource.sym} -800 400 0 0 {name=vdd value="\{vdd\}"}
-C {lab_pin.sym} -800 370 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -800 430 0 1 {name=l2 sig_type=std_logic lab=0}
-C {vsource.sym} -680 400 0 0 {name=vss value="0"}
-C {lab_pin.sym} -680 370 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -680 430 0 1 {name=l4 sig_type=std_logic lab=0}
-C {vsource.sym} -560 400 0 0 {name=vref value="0.1"}
-C {lab_pin.sym} -560 370 0 1 {name=l5 sig_type=std_logic lab=ref}
-C {lab_pin.sym} -560 430 0 1 {name=l6 sig_type=std_logic lab=0}
-C {vsource.sym} -440 400 0 0 {name=vset_ox value="pwl(0 0.5 10u \{vox1\})"}
-C {lab_pin.sym} -440 370 0 1 {name=l7 sig_type=std_logic lab=vset_ox}
-C {lab_pin.sym} -440 430 0 1 {name=l8 sig_type=std_logic lab=0}
-C {vsource.sym} -320 400 0 0 {name=vset_red value="pwl(0 2.0 10u \{vred1\})"}
-C {lab_pin.sym} -320 370 0 1 {name=l9 sig_type=std_logic lab=vset_red}
-C {lab_pin.sym} -320 430 0 1 {name=l10 sig_type=std_logic lab=0}
-C {vsource.sym} -200 400 0 0 {name=vpre_ox value="2.0"}
-C {lab_pin.sym} -200 370 0 1 {name=l11 sig_type=std_logic lab=vpre_ox}
-C {lab_pin.sym} -200 430 0 1 {name=l12 sig_type=std_logic lab=0}
-C {vsource.sym} -80 400 0 0 {name=vpre_red value="0.2"}
-C {lab_pin.sym} -80 370 0 1 {name=l13 sig_type=std_logic lab=vpre_red}
-C {lab_pin.sym} -80 430 0 1 {name=l14 sig_type=std_logic lab=0}
-C {vsource.sym} 40 400 0 0 {name=vtn0 value="0"}
-C {lab_pin.sym} 40 370 0 1 {name=l15 sig_type=std_logic lab=tn0}
-C {lab_pin.sym} 40 430 0 1 {name=l16 sig_type=std_logic lab=0}
-C {vsource.sym} -800 550 0 0 {name=vtn1 value="0"}
-C {lab_pin.sym} -800 520 0 1 {name=l17 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} -800 580 0 1 {name=l18 sig_type=std_logic lab=0}
-C {vsource.sym} -680 550 0 0 {name=vtn2 value="0"}
-C {lab_pin.sym} -680 520 0 1 {name=l19 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} -680 580 0 1 {name=l20 sig_type=std_logic lab=0}
-C {vsource.sym} -560 550 0 0 {name=vtn3 value="0"}
-C {lab_pin.sym} -560 520 0 1 {name=l21 sig_type=std_logic lab=tn3}
-C {lab_pin.sym} -560 580 0 1 {name=l22 sig_type=std_logic lab=0}
-C {vsource.sym} -440 550 0 0 {name=vtn4 value="\{vdd\}"}
-C {lab_pin.sym} -440 520 0 1 {name=l23 sig_type=std_logic lab=tn4}
-C {lab_pin.sym} -440 580 0 1 {name=l24 sig_type=std_logic lab=0}
-C {vsource.sym} -320 550 0 0 {name=vt0 value="\{vdd\}"}
-C {lab_pin.sym} -320 520 0 1 {name=l25 sig_type=std_logic lab=t0}
-C {lab_pin.sym} -320 580 0 1 {name=l26 sig_type=std_logic lab=0}
-C {vsource.sym} -200 550 0 0 {name=vt1 value="\{vdd\}"}
-C {lab_pin.sym} -200 520 0 1 {name=l27 sig_type=std_logic lab=t1}
-C {lab_pin.sym} -200 580 0 1 {name=l28 sig_type=std_logic lab=0}
-C {vsource.sym} -80 550 0 0 {name=vt2 value="\{vdd\}"}
-C {lab_pin.sym} -80 520 0 1 {name=l29 sig_type=std_logic lab=t2}
-C {lab_pin.sym} -80 580 0 1 {name=l30 sig_type=std_logic lab=0}
-C {vsource.sym} 40 550 0 0 {name=vt3 value="\{vdd\}"}
-C {lab_pin.sym} 40 520 0 1 {name=l31 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 40 580 0 1 {name=l32 sig_type=std_logic lab=0}
-C {vsource.sym} -800 700 0 0 {name=vt4 value="0"}
-C {lab_pin.sym} -800 670 0 1 {name=l33 sig_type=std_logic lab=t4}
-C {lab_pin.sym} -800 730 0 1 {name=l34 sig_type=std_logic lab=0}
-C {vsource.sym} -680 700 0 0 {name=vrst value="\{vdd\}"}
-C {lab_pin.sym} -680 670 0 1 {name=l35 sig_type=std_logic lab=rst}
-C {lab_pin.sym} -680 730 0 1 {name=l36 sig_type=std_logic lab=0}
-C {vsource.sym} -560 700 0 0 {name=vrstn value="0"}
-C {lab_pin.sym} -560 670 0 1 {name=l37 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} -560 730 0 1 {name=l38 sig_type=std_logic lab=0}
-C {res.sym} -440 700 0 0 {name=rs_ox value="1k" m=1}
-C {lab_pin.sym} -440 670 0 1 {name=l39 sig_type=std_logic lab=we_ox}
-C {lab_pin.sym} -440 730 0 1 {name=l40 sig_type=std_logic lab=dl_ox}
-C {capa.sym} -320 700 0 0 {name=cdl_ox value="100n" m=1}
-C {lab_pin.sym} -320 670 0 1 {name=l41 sig_type=std_logic lab=dl_ox}
-C {lab_pin.sym} -320 730 0 1 {name=l42 sig_type=std_logic lab=ref}
-C {isource.sym} -200 700 0 0 {name=iox value="pwl(0 \{i0\} 1u 20p)"}
-C {lab_pin.sym} -200 670 0 1 {name=l43 sig_type=std_logic lab=dl_ox}
-C {lab_pin.sym} -200 730 0 1 {name=l44 sig_type=std_logic lab=ref}
-C {res.sym} -80 700 0 0 {name=rs_red value="1k" m=1}
-C {lab_pin.sym} -80 670 0 1 {name=l45 sig_type=std_logic lab=we_red}
-C {lab_pin.sym} -80 730 0 1 {name=l46 sig_type=std_logic lab=dl_red}
-C {capa.sym} 40 700 0 0 {name=cdl_red value="100n" m=1}
-C {lab_pin.sym} 40 670 0 1 {name=l47 sig_type=std_logic lab=dl_red}
-C {lab_pin.sym} 40 730 0 1 {name=l48 sig_type=std_logic lab=ref}
-C {isource.sym} -800 850 0 0 {name=ired value="pwl(0 \{i0\} 1u 20p)"}
-C {lab_pin.sym} -800 820 0 1 {name=l49 sig_type=std_logic lab=ref}
-C {lab_pin.sym} -800 880 0 1 {name=l50 sig_type=std_logic lab=dl_red}
-C {loop_bias.sym} 0 -300 0 0 {name=xbias}
-C {lab_pin.sym} -80 -390 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 -370 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -80 -350 0 0 {name=l53 sig_type=std_logic lab=bp}
-C {lab_pin.sym} -80 -330 0 0 {name=l54 sig_type=std_logic lab=bn}
-C {loop_ox.sym} 0 0 0 0 {name=xox}
-C {lab_pin.sym} -80 -90 0 0 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 -70 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -80 -50 0 0 {name=l57 sig_type=std_logic lab=vset_ox}
-C {lab_pin.sym} -80 -30 0 0 {name=l58 sig_type=std_logic lab=we_ox}
-C {lab_pin.sym} -80 -10 0 0 {name=l59 sig_type=std_logic lab=vc_ox}
-C {lab_pin.sym} -80 10 0 0 {name=l60 sig_type=std_logic lab=vpre_ox}
-C {lab_pin.sym} -80 30 0 0 {name=l61 sig_type=std_logic lab=rst}
-C {lab_pin.sym} -80 50 0 0 {name=l62 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} -80 70 0 0 {name=l63 sig_type=std_logic lab=tn0}
-C {lab_pin.sym} -80 90 0 0 {name=l64 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} -80 110 0 0 {name=l65 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} -80 130 0 0 {name=l66 sig_type=std_logic lab=tn3}
-C {lab_pin.sym} -80 150 0 0 {name=l67 sig_type=std_logic lab=tn4}
-C {lab_pin.sym} -80 170 0 0 {name=l68 sig_type=std_logic lab=bp}
-C {lab_pin.sym} -80 190 0 0 {name=lvlow sig_type=std_logic lab=vpre_red}
-C {loop_red.sym} 500 0 0 0 {name=xred}
-C {lab_pin.sym} 420 -90 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -70 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 -50 0 0 {name=l71 sig_type=std_logic lab=vset_red}
-C {lab_pin.sym} 420 -30 0 0 {name=l72 sig_type=std_logic lab=we_red}
-C {lab_pin.sym} 420 -10 0 0 {name=l73 sig_type=std_logic lab=vc_red}
-C {lab_pin.sym} 420 10 0 0 {name=l74 sig_type=std_logic lab=vpre_red}
-C {lab_pin.sym} 420 30 0 0 {name=l75 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 420 50 0 0 {name=l76 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} 420 70 0 0 {name=l77 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 420 90 0 0 {name=l78 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 420 110 0 0 {name=l79 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 420 130 0 0 {name=l80 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 420 150 0 0 {name=l81 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 420 170 0 0 {name=l82 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 420 190 0 0 {name=l83 sig_type=std_logic lab=bn}
-C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param vdd=3.3
-.param case=1
-
-* case 1: a charge of 10 nC pushed onto each double layer in 100 us, 100 mV to the wrong
-* side of its set point; 2: set-point steps of 100 mV that the settling devices serve
-* in 10 us (oxidation down, reduction up); 3: the steps that the cascodes serve; 4: the Faradaic current
-* of both electrodes from 20 nA down to 20 pA; each time counts from the end of its event
-.param vox1=\{case==2 ? 0.4 : case==3 ? 0.6 : 0.5\}
-.param vred1=\{case==2 ? 2.1 : case==3 ? 1.9 : 2.0\}
-.param i0=\{case==4 ? 20n : 20p\} kick=\{case==1 ? 100u : 0\} event=\{case==1 ? 101u : 10u\}
-ikick_ox ref dl_ox pwl(0 0 0.5u \{kick\} 100.5u \{kick\} 101u 0)
-ikick_red dl_red ref pwl(0 0 0.5u \{kick\} 100.5u \{kick\} 101u 0)
-vevent event 0 \{event\}
-
-* the tolerances and start of the hold bench; trapezoidal integration, with which the
-* oxidation sink turning on keeps its time step at every corner
-.options gmin=1e-15 abstol=1e-16 itl1=5000 rshunt=1e15 method=trap
-.nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
-.nodeset v(xox.gate)=0.94 v(xred.gate)=1.63
-.nodeset v(xox.xota.t)=0 v(xox.xota_t)=0 v(xred.xota.t)=3.6 v(xred.xota_t)=3.6
-.nodeset v(xox.xota.s)=3.6 v(xox.xota_s)=3.6
-
-.control
-optran 1 1 1 0 1u 0
-op
-option abstol=1e-12
-tran 10u 20.1m
-
-* time from the end of the event to the last excursion beyond 10 mV; an electrode still
-* outside at the stop reads the stop
-let event = v(event)[0]
-let out_ox = abs(v(we_ox) - v(vset_ox)) gt 0.01
-let out_red = abs(v(we_red) - v(vset_red)) gt 0.01
-let settle_ox = 1e3*max(vecmax(time*out_ox) - event, 0)
-let settle_red = 1e3*max(vecmax(time*out_red) - event, 0)
-let last = length(time) - 1
-let end_ox = 1e3*(v(we_ox)[last] - v(vset_ox)[last])
-let end_red = 1e3*(v(we_red)[last] - v(vset_red)[last])
-let worst_ox = 1e3*vecmax(abs(v(we_ox) - v(vset_ox)))
-let worst_red = 1e3*vecmax(abs(v(we_red) - v(vset_red)))
-echo worst_ox_mv = $&worst_ox
-echo worst_red_mv = $&worst_red
-echo settle_ox_ms = $&settle_ox
-echo settle_red_ms = $&settle_red
-echo end_ox_mv = $&end_ox
-echo end_red_mv = $&end_red
-let settle = max(settle_ox, settle_red)
-echo settle_ms = $&settle
-.endc
-"}

@@ -7,12 +7,12 @@ Each electrode is held at its set point by a loop of two parts: the integrator's
 | Cell | Ports | Contents |
 |---|---|---|
 | `loop_bias` | `vdd`, `vss`, `bp`, `bn` | beta multiplier with a MOS degeneration resistor and start-up; `bp` and `bn` are the gate voltages of its pmos and nmos mirrors |
-| `ota_ox` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp`, `vlow` | oxidation amplifier: pmos input pair, output stage, gate capacitor and lead, settling branch and sink |
-| `ota_red` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp`, `bn` | reduction amplifier: nmos input pair, the same output stage and lead, settling branch and source |
-| `loop_ox` | `vdd`, `vss`, `vset`, `we`, `vc`, `vpre`, `rst`, `rst_n`, `trim_n0` to `trim_n4`, `bp`, `vlow` | `integrator_ox` with `ota_ox` on its cascode gate |
+| `ota_ox` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp` | oxidation amplifier: pmos input pair, output stage, gate capacitor and lead |
+| `ota_red` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp`, `bn` | reduction amplifier: nmos input pair, the same output stage and lead |
+| `loop_ox` | `vdd`, `vss`, `vset`, `we`, `vc`, `vpre`, `rst`, `rst_n`, `trim_n0` to `trim_n4`, `bp` | `integrator_ox` with `ota_ox` on its cascode gate |
 | `loop_red` | `vdd`, `vss`, `vset`, `we`, `vc`, `vpre`, `rst`, `rst_n`, `trim0` to `trim4`, `bp`, `bn` | `integrator_red` with `ota_red` on its cascode gate |
 
-In both loops `vset` is the amplifier's non-inverting input and `we` its inverting input. `vlow` is the source of the oxidation settling sink, the reduction capacitor's start level `vpre_red` (0.2 V) in the front end. The oxidation gate rises when the electrode falls below the set point, and the reduction gate falls when the electrode rises above it.
+In both loops `vset` is the amplifier's non-inverting input and `we` its inverting input. The oxidation gate rises when the electrode falls below the set point, and the reduction gate falls when the electrode rises above it.
 
 ## Loop amplifier
 
@@ -60,36 +60,6 @@ From `make amplifiers` on commit 3989642 (schematics, each amplifier on its own 
 | fast_hot | 49.0 | 17.95 |
 
 The input noise is two to three times that of the candidates of `doc/sizing.md` (23 uV and 18.5 uV), because the long narrow loads and mirrors have a small area and their flicker noise reaches the input at the ratio of their gm to the pair's. The amplifiers were sized for offset and for poles above the loop crossover at a few nA, and not for noise.
-
-## Settling path
-
-A cascode drives its electrode one way only (R11). Each amplifier therefore has a second output branch that drives a settling device the other way: in `ota_ox` a sink from the electrode to `vlow`, in `ota_red` a source from `vdd` to the electrode. The branch copies the output stage, so both directions answer the same input pair and nothing is handed over between two loops (R2).
-
-| Device | `ota_ox` | `ota_red` |
-|---|---|---|
-| Branch source side `mup0` to `mup3` (ox), `mup0` to `mup4` (red) | four sg13_hv_pmos 0.4/30 um in series on `e2`, a quarter of the current of `m8a` | five sg13_hv_pmos 0.4/30 um in series on `d1`, a fifth of the current of `m8a` |
-| Branch floor side `mdn0` to `mdn4` (ox), `mdn0` to `mdn3` (red) | five sg13_hv_nmos 40/0.9 um in series on `f1` from `fl`, a fifth of `m6a` | four sg13_hv_nmos 40/1.2 um in series on `f1` from `fl`, a quarter of `m6a` |
-| Inverter `mi` | sg13_hv_pmos 0.4/40 um from `vdd`, gate `s` | sg13_hv_nmos 0.4/4 um from `fl`, gate `s` |
-| Inverter load `mib` | sg13_hv_nmos 1/10 um on `vr`, a copy of the lead replica | sg13_hv_pmos 0.5/20 um on `bp`, a copy of `mrs` |
-| Settling device `ms` | sg13_hv_nmos 0.3/4 um from `we` to `vlow`, gate `t` | sg13_hv_pmos 0.3/4 um from `vdd` to `we`, gate `t` |
-
-The stacks are made of the units of the output stage they copy, in the same arrays, so that each carries a fixed share of one unit's current. In `ota_ox` the node `s` falls once the current of `m1` exceeds 1.25 times that of `m2`, and in `ota_red` it rises once the current of `m1` exceeds 1.25 times that of `m2`. The input pair reaches that ratio about nUt ln 1.25, 7 mV to 9 mV, beyond its balance. By then the main output has driven the cascode gate to its rail, so the settling device is cut off at every current of the range and begins to conduct only after the cascode has stopped. While it is off the branch carries a fifth or a quarter of one pair branch, about 0.6 nA, and `mi` carries only leakage. The oxidation sink's source sits on `vlow`, 0.2 V above its off gate, which keeps its leakage at femtoamperes; the reduction source has its gate on its source at `vdd` while off.
-
-After a settling event the electrode rests where the branch stops, within the 7 mV to 9 mV of its threshold, and the Faradaic current, which flows towards the set point in both channels, carries it the rest of the way.
-
-### Figures
-
-From `make settling` (schematics, `analysis/loops/settling.sp`, commit 1f92d42), with the loops settled at 20 pA on the Randles load. The leakage is the current of a copy of the settling device whose gate follows the gate `t` that the amplifier holds and whose drain follows the electrode. The kit's off-state figure is the same device with its gate on its source. The drive is the device's current with its gate on, the electrode 100 mV and 10 mV off (0.6 V and 0.51 V; 1.9 V and 1.99 V). The hand time is 100 nF times the current's reciprocal integrated over 100 mV to 10 mV (Simpson's rule on three points).
-
-| Corner | Sink leakage (fA) | Kit, gate on source (fA) | Source leakage (fA) | Kit, gate on source (fA) | Sink drive 100/10 mV off (uA) | Source drive 100/10 mV off (uA) | Hand time ox/red (ms) |
-|---|---|---|---|---|---|---|---|
-| typical | 0.93 | 1.21 | 3.25 | 3.25 | 7.71 / 6.10 | 4.37 / 4.35 | 1.31 / 2.06 |
-| slow_cold | 0.83 | 0.84 | -0.95 | -0.95 | 7.58 / 6.03 | 3.02 / 3.00 | 1.33 / 2.99 |
-| fast_hot | 2.14 | 38.6 | 304 | 304 | 7.63 / 6.02 | 5.63 / 5.60 | 1.32 / 1.60 |
-
-The sink's leakage at the held gate is 18 times below the kit's off-state figure at fast_hot because the held gate sits 0.2 V below its source. The reduction source leaks 0.30 pA at fast_hot, twice the leakage term of 0.15 pA by itself, and a longer device barely reduces it: a single-device run at fast_hot with the drain at 1.4 V (outside the repository) gave 0.50 pA at 0.3/4 um and 0.27 pA at 0.3/100 um, so most of it does not flow through the channel. The error budget's leakage term does not carry it yet (`signoff/pending`).
-
-The `settle` bench (`xschem/tb_settle.sch`) runs four cases on both loops at 20 pA, 100 nF and 1 kOhm: 10 nC pushed onto each double layer in 100 us, 100 mV to the wrong side; set-point steps of 100 mV in 10 us that the settling devices serve (oxidation 0.5 V to 0.4 V, reduction 2.0 V to 2.1 V); the steps that the cascodes serve (0.5 V to 0.6 V, 2.0 V to 1.9 V); and the Faradaic current from 20 nA to 20 pA. The figure is the time from the end of the event to the last excursion beyond 10 mV in 20 ms, and a run still outside at the stop reads the stop.
 
 ## Loop reference
 
