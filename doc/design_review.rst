@@ -54,7 +54,7 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
    * - R11
      - built on a branch, open
      - A settling path in each channel drives the electrode the other way from its cascode (a sink to ``vpre_red`` in the oxidation channel, a source from ``vdd`` in the reduction channel). It is fed from a second output branch of the same OTA, a copy of its output stage at 1:1.25, so one input pair sets both directions and nothing is handed over. It conducts only once the cascode has stopped and drives 3 uA to 7.7 uA.
-     - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The settling path and the ``settle`` bench are built through layout on the branch ``settling`` (commit 13f68d2), where the electrodes settle from 100 mV on the wrong side in 1.9 ms to 8.9 ms on the extracted cells, but they are not merged, because the loops' operating point at 20 pA is not robust with the second branch (``parcel:bench:settle``, ``parcel:review:one_way_loops``).
+     - The case holds for the plan as built: ``make oneway`` (``benches/oneway.sp``, extracted integrators, typical) starts each Randles electrode 100 mV on the wrong side of its set point at 20 pA with the cascode gate where the loop would cut it off. The oxidation electrode moves by -0.200 mV/s and the reduction electrode by 0.1996 mV/s, a return of 500 s and 501 s against 500 s by hand. The settling path and the ``settle`` bench are built through layout on the branch ``settling`` (commit 13f68d2), where the electrodes settle from 100 mV on the wrong side in 2.3 ms to 8.9 ms on the extracted cells, but they are not merged, because the loops' operating point at 20 pA is not robust with the second branch (``parcel:bench:settle``, ``parcel:review:one_way_loops``).
    * - R12
      - loops built, noise open
      - The loop gain is about 100 (oxidation) and 200 (reduction), the cascode gate carries about 20 pF with a MOS lead resistor, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.
