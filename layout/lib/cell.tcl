@@ -22,12 +22,19 @@ proc finish_cell {name} {
     # the kit names a device cell by a 30-bit hash of its parameters, and two
     # devices of different cells can share one, so each cell's own devices
     # carry its name; those of a placed subcell already carry the subcell's
+    set own [list $name]
     foreach child [cellname list allcells] {
         if {[regexp {^(sg13_hv_nmos|sg13_hv_pmos|cap_cmim)_[A-Z0-9]{6}$} $child]} {
             cellname rename $child ${name}_$child
+            lappend own ${name}_$child
         }
     }
-    writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+
+    # Only this cell and its own devices are written.  Magic writes a placed
+    # subcell's device that it has not read yet at the scale of an empty cell,
+    # 10 nm, and so drops the odd 5 nm of its edges; the next build that reads
+    # it makes a 0.3 um gate 0.29 um.
+    writeall force {*}$own
     gds write ../gds/$name.gds
     foreach file [list $name.mag ../gds/$name.gds] {
         if {![file exists $file]} {
