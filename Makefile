@@ -7,7 +7,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields crossings injection oneway sizing amplifiers behavioural clean trnoise
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps test-rebuild rings centroids shields crossings injection oneway sizing amplifiers behavioural clean trnoise
 
 all: layout netlist benches signoff
 
@@ -72,7 +72,7 @@ $(VALUES):
 	@echo "no sign-off figures in $(VALUES); run make signoff first"
 	@exit 1
 
-test: test-rings test-merge test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps rings centroids shields
+test: test-rings test-merge test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps test-rebuild rings centroids shields
 
 test-merge:
 	tests/merge_mim/run
@@ -152,6 +152,11 @@ test-trim-steps:
 
 test-analysis:
 	tests/analysis/run
+
+# a clean build of the loops, then rebuilds after only their amplifiers or
+# integrators changed, in a copy under build/tests/rebuild
+test-rebuild:
+	tests/rebuild/run
 
 shields: layout
 	layout/check_shield build/mag/route_100.mag in vss

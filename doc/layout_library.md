@@ -110,7 +110,7 @@ The same run on commit 7a965cb, with every array of a cell in one column, gave 5
 
 ## Loop cells
 
-The loop reference and the two loops are drawn from the same procedures. `loop_ox` and `loop_red` place the built integrator and OTA as subcells (`layout/lib/loop.tcl`). The integrator is turned over below the OTA with its `vcas` port straight below the foot of the OTA's `gate` trunk, so the cascode gate leaves the OTA on one short metal4 line. The `we` and `vss` jogs lie on the other side of that line from the integrator's `rst`, `rst_n` and trim ports, the nearest of which is 7.3 um from it. A p+ ring on `vss` encloses both subcells.
+The loop reference and the two loops are drawn from the same procedures. `loop_ox` and `loop_red` place the built integrator and OTA as subcells (`layout/lib/loop.tcl`). The integrator is turned over below the OTA with its `vcas` port straight below the foot of the OTA's `gate` trunk, so the cascode gate leaves the OTA on one short metal4 line. The `we` and `vss` jogs lie on the other side of that line from the integrator's `rst`, `rst_n` and trim ports, the nearest of which is 7.3 um from it. A p+ ring on `vss` encloses both subcells. `finish_cell` writes only the cell and its own devices, so the subcells keep the views that their own runs wrote, and a loop rebuilt after only its OTA or integrator changed matches a clean build (`make test-rebuild`).
 
 `signoff run signoff/frontend.toml --only drc,lvs,pex` on commit afd9cf6 passed the three cells with these areas. The gate figures are from the flat extractions of `make extract` on the same commit, and the added wiring is the gate net's capacitance in the loop less that in the OTA alone.
 
