@@ -25,6 +25,8 @@ C {lab_pin.sym} 120 -50 0 0 {name=p14 sig_type=std_logic lab=vset}
 C {lab_pin.sym} 120 -30 0 0 {name=p15 sig_type=std_logic lab=we}
 C {lab_pin.sym} 120 -10 0 0 {name=p16 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 120 10 0 0 {name=p17 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 120 30 0 0 {name=p32 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 120 50 0 0 {name=p33 sig_type=std_logic lab=vsink}
 C {iopin.sym} -300 0 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -300 30 0 0 {name=p19 lab=vss}
 C {iopin.sym} -300 60 0 0 {name=p20 lab=vset}
@@ -39,3 +41,5 @@ C {iopin.sym} -300 300 0 0 {name=p28 lab=trim_n2}
 C {iopin.sym} -300 330 0 0 {name=p29 lab=trim_n3}
 C {iopin.sym} -300 360 0 0 {name=p30 lab=trim_n4}
 C {iopin.sym} -300 390 0 0 {name=p31 lab=bp}
+C {iopin.sym} -300 420 0 0 {name=p34 lab=bn}
+C {iopin.sym} -300 450 0 0 {name=p35 lab=vsink}

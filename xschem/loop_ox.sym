@@ -9,11 +9,11 @@ S {}
 F {}
 E {}
 L 4 -60 -130 60 -130 {}
-L 4 -60 190 60 190 {}
-L 4 -60 -130 -60 190 {}
-L 4 60 -130 60 190 {}
+L 4 -60 230 60 230 {}
+L 4 -60 -130 -60 230 {}
+L 4 60 -130 60 230 {}
 T {@symname} -55 -150 0 0 0.25 0.25 {}
-T {@name} -55 195 0 0 0.25 0.25 {}
+T {@name} -55 235 0 0 0.25 0.25 {}
 L 4 -80 -90 -60 -90 {}
 B 5 -82.5 -92.5 -77.5 -87.5 {name=vdd dir=inout}
 T {vdd} -55 -96 0 0 0.2 0.2 {}
@@ -56,3 +56,9 @@ T {trim_n4} -55 144 0 0 0.2 0.2 {}
 L 4 -80 170 -60 170 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=bp dir=inout}
 T {bp} -55 164 0 0 0.2 0.2 {}
+L 4 -80 190 -60 190 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=bn dir=inout}
+T {bn} -55 184 0 0 0.2 0.2 {}
+L 4 -80 210 -60 210 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=vsink dir=inout}
+T {vsink} -55 204 0 0 0.2 0.2 {}

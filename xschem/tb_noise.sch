@@ -184,3 +184,5 @@ echo relative_red_200na_pct = $&relative_red
 .endc
 .end
 "}
+C {lab_pin.sym} -80 190 0 0 {name=lnew1 sig_type=std_logic lab=bn}
+C {lab_pin.sym} -80 210 0 0 {name=lnew2 sig_type=std_logic lab=vpre_red}
