@@ -39,8 +39,8 @@ C {lab_pin.sym} 380 0 0 0 {name=p9 sig_type=std_logic lab=vset}
 C {lab_pin.sym} 420 30 0 1 {name=p10 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 420 0 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=mfsb
-w=1u
-l=10u
+w=4u
+l=40u
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -50,8 +50,8 @@ C {lab_pin.sym} 580 0 0 0 {name=p13 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 620 30 0 1 {name=p14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=p15 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=mfwb
-w=1u
-l=10u
+w=4u
+l=40u
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
