@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the front end carries twenty-two design-review findings (R1 to R22), each with a fix and a test. This table tracks each finding through the cells and benches that answer it. A finding is closed only when the test named for it has run on extracted netlists and passed. Figures are quoted in ``doc/integrators.md`` and ``doc/runtimes.md`` with the run that made them, and the R11 figures here with their command.
+The plan of the front end carries thirty design-review findings (R1 to R30), each with a fix and a test. This table tracks each finding through the cells and benches that answer it. A finding is closed only when the test named for it has run on extracted netlists and passed. Figures are quoted in ``doc/integrators.md`` and ``doc/runtimes.md`` with the run that made them, and the R11 figures here with their command.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,35 @@ The plan of the front end carries twenty-two design-review findings (R1 to R22),
      - loops built, margin open
      - The loop has two poles, the OTA output pole on the cascode gate and the electrode pole. About 20 pF of MIM on the gate sets the output pole, and a weak-inversion MOS resistor of 140 to 200 MOhm in series puts the lead zero about six times above it. The OTA's balanced output is centred in the gate range by a floor under its sink mirror.
      - ``stability`` on the schematics (``signoff sim --schematic``, commit 0185a58): 29.6 to 31.3 degrees at 1 nF, 100 Ohm and 600 nA, 41.5 to 44.9 at 100 nF and 1 kOhm, against 45 (``frontend:spec:stability``). The hand model gives 44.1 degrees at 20 nA on 100 nF against the bench's 44.1 at its least-margin current (``doc/loops.md``). ``hold`` is met (4.68 mV at most, extracted, commit 270c0f5).
+   * - R23
+     - open
+     - The reduction cascode's n-well is to be driven by an always-on follower of the electrode, so that its substrate current comes from the follower and not from the electrode.
+     - Not built. The ``reset`` bench still places the kit's n-well diode from ``we_red`` to ``vss`` and ``reset_leak`` misses at fast_hot (``frontend:spec:reset_leak``); the follower, its current in the ``loops`` row and ``make budget`` at fast_hot belong to the well follower's work.
+   * - R24
+     - amplifiers redrawn, margin FIGURE_R24
+     - ``ota_ox`` and ``ota_red`` have one mirror between a pmos input pair and the output. The output conductance is set by the pair's short channel, and the vset side's drain sits on a cascode whose gate follows the set point, so the balance point follows the set point. The output carries the 20 pF lead behind a MOS resistor and a 2 pF lag behind a resistor of a quarter of it, both with the capacitor's bottom plate on ``vss``, so the output node keeps only tens of fF. The oxidation amplifier drives the cascode gate through a pmos follower. Pair and mirror devices are 48 um2 to 96 um2.
+     - TEST_R24
+   * - R25
+     - FIGURE_R25
+     - The settling path gives each electrode a second device, so the loop has one operating point at zero current as well as across the range. The benches start from the DC operating point without nodesets.
+     - TEST_R25
+   * - R26
+     - open
+     - The reduction cascode is to be narrowed and its drain junction counted as error once its well sits on the follower.
+     - Not built; it belongs to the well follower's work with R23.
+   * - R27
+     - FIGURE_R27
+     - Every loop bench starts from the DC operating point by gmin and source stepping, and the transient fallback is off, so a run that finds no operating point fails its row.
+     - TEST_R27
+   * - R28
+     - FIGURE_R28
+     - The balance point follows the set point: in ``ota_ox`` the vset-side cascode's gate is ``vset``, in ``ota_red`` a follower of ``vset`` one nmos gate-source voltage below it.
+     - TEST_R28
+   * - R29
+     - open
+     - About 1 pF from the reduction cascode's well to the electrode is to hold the well through a fast conversion, the follower holding only its DC level.
+     - Not built; it belongs to the well follower's work with R23.
+   * - R30
+     - FIGURE_R30
+     - The settling device conducts only once the amplifier's output has gone past the cascode's cut-off; the stability bench also measures each channel with its settling device at its largest drive.
+     - TEST_R30
