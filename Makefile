@@ -94,23 +94,28 @@ rings: layout
 	layout/check_ring -n build/mag/mirror_14.mag vdd u0_0 u0_1 u0_2 u0_3 u0_4 u0_5 u0_6
 	layout/check_ring build/mag/pair_10.mag vss u0_0 u0_1 u0_2 u0_3 u1_0 u1_1 u1_2 u1_3
 	layout/check_ring build/mag/route_100.mag vss min
-	layout/check_ring build/mag/ota_ox.mag vss load_d2_0_0 load_d2_0_1 load_d2_0_2 load_d2_1_0 load_d2_1_1 load_d2_1_2
-	layout/check_ring -n build/mag/ota_ox.mag tail pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_1_0 pair_1_1 pair_1_2 pair_1_3
-	layout/check_ring -n build/mag/ota_ox.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_0_6
-	layout/check_ring build/mag/ota_ox.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
-	layout/check_ring build/mag/ota_ox.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
-	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e2_0_0 mirror_e2_0_1 mirror_e2_0_2 mirror_e2_0_3 mirror_e2_0_4
-	layout/check_ring -n build/mag/ota_ox.mag vdd mirror_e1_0_0 mirror_e1_0_1 mirror_e1_0_2 mirror_e1_1_0 mirror_e1_1_1 mirror_e1_1_2
-	layout/check_ring build/mag/ota_ox.mag vss floor_0_0 floor_0_1 floor_0_2
-	layout/check_ring build/mag/ota_ox.mag vss load_d1_0_0 load_d1_0_1 load_d1_0_2 load_d1_1_0 load_d1_1_1 load_d1_1_2
-	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d2_0_0 mirror_d2_0_1 mirror_d2_0_2 mirror_d2_1_0 mirror_d2_1_1 mirror_d2_1_2
-	layout/check_ring build/mag/ota_red.mag vss pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_0_4 pair_0_5 pair_1_0 pair_1_1 pair_1_2 pair_1_3 pair_1_4 pair_1_5
-	layout/check_ring build/mag/ota_red.mag vss tail_0_0 tail_0_1 tail_0_2
-	layout/check_ring build/mag/ota_red.mag vss floor_0_0 floor_0_1 floor_0_2
-	layout/check_ring build/mag/ota_red.mag vss replica_0_0 replica_0_1 replica_0_2 replica_0_3 replica_0_4 replica_0_5 replica_0_6 replica_0_7 replica_0_8 replica_0_9 replica_0_10
-	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_0_5 sink_0_6 sink_0_7
-	layout/check_ring -n build/mag/ota_red.mag vdd mirror_d1_0_0 mirror_d1_0_1 mirror_d1_0_2 mirror_d1_0_3 mirror_d1_0_4
-	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2
+	layout/check_ring -n build/mag/ota_ox.mag vdd pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_0_4 pair_0_5 pair_0_6 pair_0_7 pair_0_8 pair_0_9 pair_1_0 pair_1_1 pair_1_2 pair_1_3 pair_1_4 pair_1_5 pair_1_6 pair_1_7 pair_1_8 pair_1_9
+	layout/check_ring build/mag/ota_ox.mag vss mirror_0_0 mirror_0_1 mirror_0_2 mirror_0_3 mirror_1_0 mirror_1_1 mirror_1_2 mirror_1_3
+	layout/check_ring -n build/mag/ota_ox.mag a cascode_0_0 cascode_0_1 cascode_0_2 cascode_0_3
+	layout/check_ring build/mag/ota_ox.mag vss settle_0_0 settle_0_1 settle_0_2
+	layout/check_ring -n build/mag/ota_ox.mag gate buffer_0_0 buffer_0_1 buffer_0_2 buffer_0_3
+	layout/check_ring build/mag/ota_ox.mag vss lead_0_0 lead_0_1 lead_0_2 lead_0_3 lead_0_4 lead_0_5 lead_0_6 lead_0_7 lead_0_8 lead_1_0 lead_1_1 lead_1_2 lead_1_3 lead_1_4 lead_1_5 lead_1_6 lead_1_7 lead_1_8 lead_2_0 lead_2_1 lead_2_2 lead_2_3 lead_2_4 lead_2_5 lead_2_6 lead_2_7 lead_2_8
+	layout/check_ring -n build/mag/ota_ox.mag vdd detector_0_0 detector_0_1 detector_0_2
+	layout/check_ring build/mag/ota_ox.mag vss sink_0_0 sink_0_1 sink_0_2
+	layout/check_ring -n build/mag/ota_ox.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_1_0 bias_1_1 bias_1_2 bias_1_3 bias_1_4 bias_1_5 bias_2_0 bias_2_1 bias_2_2 bias_2_3 bias_2_4 bias_2_5 bias_3_0 bias_3_1 bias_3_2 bias_3_3 bias_3_4 bias_3_5
+	layout/check_ring build/mag/ota_ox.mag vss diode_0_0 diode_0_1 diode_0_2
+	layout/check_ring -n build/mag/ota_red.mag vdd pair_0_0 pair_0_1 pair_0_2 pair_0_3 pair_0_4 pair_0_5 pair_0_6 pair_0_7 pair_1_0 pair_1_1 pair_1_2 pair_1_3 pair_1_4 pair_1_5 pair_1_6 pair_1_7
+	layout/check_ring build/mag/ota_red.mag vss mirror_0_0 mirror_0_1 mirror_0_2 mirror_0_3 mirror_1_0 mirror_1_1 mirror_1_2 mirror_1_3
+	layout/check_ring build/mag/ota_red.mag vss follower_0_0 follower_0_1 follower_0_2 follower_0_3 follower_1_0 follower_1_1 follower_1_2 follower_1_3
+	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_1_0 sink_1_1 sink_1_2 sink_1_3 sink_1_4
+	layout/check_ring -n build/mag/ota_red.mag a cascode_0_0 cascode_0_1 cascode_0_2 cascode_0_3 cascode_0_4 cascode_0_5
+	layout/check_ring -n build/mag/ota_red.mag vdd detector_0_0 detector_0_1 detector_0_2 detector_0_3
+	layout/check_ring build/mag/ota_red.mag vss lead_0_0 lead_0_1 lead_0_2 lead_0_3 lead_0_4 lead_0_5 lead_0_6 lead_0_7 lead_0_8 lead_0_9 lead_0_10 lead_1_0 lead_1_1 lead_1_2 lead_1_3 lead_1_4 lead_1_5 lead_1_6 lead_1_7 lead_1_8 lead_1_9 lead_1_10 lead_2_0 lead_2_1 lead_2_2 lead_2_3 lead_2_4 lead_2_5 lead_2_6 lead_2_7 lead_2_8 lead_2_9 lead_2_10
+	layout/check_ring build/mag/ota_red.mag vss copy_0_0 copy_0_1 copy_0_2 copy_0_3 copy_0_4 copy_0_5 copy_0_6 copy_0_7 copy_1_0 copy_1_1 copy_1_2 copy_1_3 copy_1_4 copy_1_5 copy_1_6 copy_1_7 copy_2_0 copy_2_1 copy_2_2 copy_2_3 copy_2_4 copy_2_5 copy_2_6 copy_2_7
+	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_0_6 bias_0_7 bias_0_8 bias_0_9 bias_1_0 bias_1_1 bias_1_2 bias_1_3 bias_1_4 bias_1_5 bias_1_6 bias_1_7 bias_1_8 bias_1_9 bias_2_0 bias_2_1 bias_2_2 bias_2_3 bias_2_4 bias_2_5 bias_2_6 bias_2_7 bias_2_8 bias_2_9
+	layout/check_ring build/mag/ota_red.mag vss shifter_0_0 shifter_0_1 shifter_0_2
+	layout/check_ring -n build/mag/ota_red.mag vdd settle_0_0 settle_0_1 settle_0_2
+	layout/check_ring -n build/mag/ota_red.mag vdd load_0_0 load_0_1 load_0_2
 	layout/check_ring build/mag/loop_bias.mag vss r0 r1 r2 r3 ms n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7
 	layout/check_ring -n build/mag/loop_bias.mag vdd mpu p0_0 p0_1 p0_2 p0_3
 	layout/check_ring build/mag/loop_ox.mag vss xint xota
@@ -122,19 +127,17 @@ centroids: layout
 	layout/check_centroid build/mag/mirror_11.mag d0 d1
 	layout/check_centroid build/mag/mirror_14.mag d0 d1
 	layout/check_centroid build/mag/pair_10.mag d1 d2
-	layout/check_centroid -array load_d2_ build/mag/ota_ox.mag d2 e2
-	layout/check_centroid -array pair_ build/mag/ota_ox.mag d1 d2
-	layout/check_centroid -array bias_ build/mag/ota_ox.mag tail vr
-	layout/check_centroid -array replica_ build/mag/ota_ox.mag vr x
-	layout/check_centroid -array sink_ build/mag/ota_ox.mag f1 gate
-	layout/check_centroid -array mirror_e2_ build/mag/ota_ox.mag e2 gate
-	layout/check_centroid -array mirror_e1_ build/mag/ota_ox.mag e1 f1
-	layout/check_centroid -array load_d1_ build/mag/ota_ox.mag d1 e1
-	layout/check_centroid -array mirror_d2_ build/mag/ota_red.mag d2 f1
-	layout/check_centroid -array pair_ build/mag/ota_red.mag d1 d2
-	layout/check_centroid -array replica_ build/mag/ota_red.mag vr x
-	layout/check_centroid -array sink_ build/mag/ota_red.mag f1 gate
-	layout/check_centroid -array mirror_d1_ build/mag/ota_red.mag d1 gate
+	layout/check_centroid -array pair_ build/mag/ota_ox.mag a o
+	layout/check_centroid -array mirror_ build/mag/ota_ox.mag d1 o
+	layout/check_centroid -array lead_ build/mag/ota_ox.mag r x y
+	layout/check_centroid -array bias_ build/mag/ota_ox.mag tail r d1 gate
+	layout/check_centroid -array pair_ build/mag/ota_red.mag a gate
+	layout/check_centroid -array mirror_ build/mag/ota_red.mag d1 gate
+	layout/check_centroid -array follower_ build/mag/ota_red.mag sset swe
+	layout/check_centroid -array sink_ build/mag/ota_red.mag sset swe sc
+	layout/check_centroid -array lead_ build/mag/ota_red.mag r x y
+	layout/check_centroid -array copy_ build/mag/ota_red.mag s t
+	layout/check_centroid -array bias_ build/mag/ota_red.mag tail r d1 t
 	layout/check_centroid -array n build/mag/loop_bias.mag bn bp x
 	layout/check_centroid -array p build/mag/loop_bias.mag bp bn
 

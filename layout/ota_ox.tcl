@@ -5,27 +5,40 @@ if {[catch {
     set nmos {device sg13_hv_nmos}
     set pmos {device sg13_hv_pmos}
 
-    # Shelves bottom to top, the capacitor beside them from the foot up.  The
-    # tail mt is drawn as four units of the size of mrs, so that the two are
-    # one 4:1 mirror of bp.
+    # Shelves bottom to top, the capacitors beside them from the foot up, c2
+    # nearer the channel and cg behind it.  The tail mt is drawn as ten units
+    # of the size of mrs, mrd and mbs, so that the four are one mirror of bp.
+    # The lead dummies stand on vss, off the output o, and the track next to
+    # o is r, which follows o through the diode mrr.
     set arrays [stack_arrays [list \
-        [list [list mirror_array [concat $nmos {w 0.6 l 60 units {1 1} rows 2 gate d2 drains {d2 e2} source vss prefix load_d2_}] vss p]] \
-        [list [list mirror_array [concat $nmos {w 0.6 l 60 units {1 1} rows 2 gate d1 drains {d1 e1} source vss prefix load_d1_}] vss p]] \
-        [list [list mirror_array [concat $pmos {w 0.75 l 20 units {4 1} gate bp drains {tail vr} source vdd prefix bias_}] vdd n]] \
-        [list [list mirror_array [concat $nmos {w 1 l 10 units {8 1} gate vr drains {vr x} source vss prefix replica_}] vss p]] \
-        [list [list matched_pair [concat $pmos {w 5 l 4 units 2 rows 2 gates {vset we} drains {d1 d2} source tail prefix pair_}] tail n] \
-            [list mirror_array [concat $nmos {w 20 l 0.9 units {2 4} gate f1 drains {f1 gate} source fl prefix sink_}] vss p 0.8] \
-            [list mirror_array [concat $pmos {w 0.4 l 30 units {1 1} rows 2 gate e1 drains {e1 f1} source vdd prefix mirror_e1_}] vdd n 3.8]] \
-        [list [list mirror_array [concat $pmos {w 0.4 l 30 units {1 2} gate e2 drains {e2 gate} source vdd prefix mirror_e2_}] vdd n]] \
-        [list [list mirror_array [concat $nmos {w 0.5 l 20 units {1} gate fl drains {fl} source vss prefix floor_}] vss p]]]]
+        [list [list matched_pair [concat $pmos {w 10 l 0.6 units 8 rows 2 gates {vset we} drains {a o} source tail prefix pair_}] vdd n] \
+            [list mirror_array [concat $nmos {w 6 l 8 units {2 2} rows 2 gate d1 drains {d1 o} source vss prefix mirror_}] vss p] \
+            [list mirror_array [concat $pmos {w 10 l 1 units {2} gate vset drains {d1} source a prefix cascode_}] a n] \
+            [list mirror_array [concat $nmos {w 2 l 2 units {1} gate t drains {we} source vsink prefix settle_}] vss p 1.0]] \
+        [list [list mirror_array [concat $pmos {w 10 l 1 units {2} gate o drains {vss} source gate prefix buffer_}] gate n] \
+            [list mirror_array [concat $nmos {w 1 l 10 units {16 1 4} rows 3 gate r drains {r x y} source o dummy vss prefix lead_}] vss p]] \
+        [list [list mirror_array [concat $pmos {w 0.3 l 1 units {1} gate o drains {t} source tail prefix detector_}] vdd n] \
+            [list mirror_array [concat $nmos {w 0.5 l 10 units {1} gate bn drains {t} source vss prefix sink_}] vss p 2.8]] \
+        [list [list mirror_array [concat $pmos {w 0.5 l 20 units {10 1 1 2} spares 2 rows 4 gate bp drains {tail r d1 gate} source vdd prefix bias_}] vdd n]] \
+        [list [list mirror_array [concat $nmos {w 0.3 l 40 units {1} gate t drains {t} source vsink prefix diode_}] vss p]]]]
 
-    set trunks [side_channel $arrays {gate x vdd vss vset we bp tail d1 d2 e1 e2 f1 fl vr}]
+    set trunks [side_channel $arrays {x y gate vdd t vss bp bn vsink vset we tail a d1 r o}]
     set bottom [tcl::mathfunc::min {*}[lmap array $arrays {lindex [dict get $array outline] 1}]]
-    set capacitor [channel_capacitor $trunks gate x [list size 23 columns 5 rows 5 y $bottom]]
+
+    # y runs down its trunk to the middle of the lower row of c2, and the ties
+    # of cg pass above c2, clear of its TopMetal1
+    set plate [dict get [cap_block::geometry 18 2 2] plate]
+    set lag [channel_capacitor $trunks y vss [list size 18 columns 2 rows 2 y $bottom \
+        top_y [expr {$bottom + $plate / 2.0}] name c2]]
+    lassign [dict get $lag box] lag_left lag_bottom lag_right lag_top
+    set clear [expr {[dict get $::cap_array::rules top_width] / 2.0 + [dict get $::cap_array::rules top_space]}]
+    set capacitor [channel_capacitor $trunks x vss [list size 23 columns 5 rows 5 y $bottom \
+        right [expr {$lag_left - $side_channel::gap}] \
+        avoid [list [expr {$lag_bottom - $clear}] [expr {$lag_top + $clear}]]]]
 
     # ports, in the schematic's order, at the foot of the cell
-    set foot [expr {min([lindex [dict get $capacitor box] 1], $bottom) - 1.0}]
-    label_trunks $trunks {vdd vss vset we gate bp} $foot
+    set foot [expr {min([lindex [dict get $lag box] 1], $bottom) - 1.0}]
+    label_trunks $trunks {vdd vss vset we gate bp bn vsink} $foot
 
     finish_cell ota_ox
     foreach array $arrays {

@@ -69,8 +69,9 @@ proc stack_arrays {shelves} {
 #
 # Every bus leaves at its top end on metal5 straight to the left, over the
 # array, and drops onto its trunk.  A ring tied through a metal1 tab leaves
-# from the tab in the same way.  Returns net -> {x low high} of each trunk,
-# low and high being the lowest and highest points on it.
+# from the tab in the same way.  Returns net -> {x low high stubs} of each
+# trunk, low and high being the lowest and highest points on it and stubs
+# the heights of its stubs.
 proc side_channel {arrays order} {
     variable ::side_channel::gap
     variable ::side_channel::width
@@ -98,7 +99,7 @@ proc side_channel {arrays order} {
     set trunks [dict create]
     set trunk_x [expr {$left - $gap - $width / 2.0 - ([llength $order] - 1) * $pitch}]
     foreach net $order {
-        dict set trunks $net [list $trunk_x {} {}]
+        dict set trunks $net [list $trunk_x {} {} {}]
         set trunk_x [expr {$trunk_x + $pitch}]
     }
 
@@ -120,7 +121,7 @@ proc side_channel {arrays order} {
         if {![dict exists $trunks $net]} {
             error "net $net has no trunk in the side channel"
         }
-        lassign [dict get $trunks $net] trunk_x low high
+        lassign [dict get $trunks $net] trunk_x low high stubs
         stack $x $y $level 5
         wire m5 $width $x $y $trunk_x $y
         stack $trunk_x $y 4 5
@@ -130,7 +131,7 @@ proc side_channel {arrays order} {
         if {$high eq "" || $y > $high} {
             set high $y
         }
-        dict set trunks $net [list $trunk_x $low $high]
+        dict set trunks $net [list $trunk_x $low $high [lsort -real -unique [concat $stubs $y]]]
     }
 
     # trunks
@@ -150,10 +151,16 @@ proc side_channel {arrays order} {
 # the side channel, its top plate tied to the trunk of TOP on TopMetal1 and
 # its bottom plate to the trunk of BOTTOM on metal5
 #
-# Each tie runs straight from a point of its trunk into the last column of
+# Each tie runs straight from a stub of its trunk into the last column of
 # plates, so it must land inside a row and clear of the gaps between rows.
-# The block stands as near the middle of the two ties as allows that, or as
-# near the height y of OPTIONS where it has one.
+# The block stands as near the middle of the two nearest stubs as allows
+# that, or as near the height y of OPTIONS where it has one.  A height
+# top_y or bottom_y in OPTIONS stands in for the stubs of its trunk, and the
+# trunk is drawn on to reach it.  The metal5 tie keeps clear of the via
+# stack of the TopMetal1 tie, which it crosses where TOP is the nearer trunk.
+# The block's right edge stands a gap left of the channel, or at right in
+# OPTIONS, and no tie stands between the heights of avoid {LOW HIGH}, so that
+# a block can stand behind another and tie past it.
 proc channel_capacitor {trunks top bottom options} {
     variable ::side_channel::gap
     variable ::side_channel::width
@@ -162,6 +169,7 @@ proc channel_capacitor {trunks top bottom options} {
     set plate [dict get $geometry plate]
     set pitch [dict get $geometry pitch]
     set height [dict get $geometry height]
+    set rows [dict get $options rows]
     set left {}
     dict for {net trunk} $trunks {
         set trunk_left [expr {[lindex $trunk 0] - $width / 2.0}]
@@ -170,59 +178,99 @@ proc channel_capacitor {trunks top bottom options} {
         }
     }
 
-    # the two nearest points of the trunks
+    # candidate heights of each tie
     lassign [dict get $trunks $top] top_x
     lassign [dict get $trunks $bottom] bottom_x
-    set best {}
-    foreach top_y [lrange [dict get $trunks $top] 1 2] {
-        foreach bottom_y [lrange [dict get $trunks $bottom] 1 2] {
-            set distance [expr {abs($top_y - $bottom_y)}]
-            if {$best eq "" || $distance < [lindex $best 0]} {
-                set best [list $distance $top_y $bottom_y]
-            }
+    set heights [dict create]
+    foreach end {top bottom} net [list $top $bottom] {
+        if {[dict exists $options ${end}_y]} {
+            dict set heights $end [list [dict get $options ${end}_y]]
+        } else {
+            dict set heights $end [lindex [dict get $trunks $net] 3]
         }
     }
-    lassign $best distance top_y bottom_y
+    set space [expr {$::draw::topvia_pad / 2.0 + $width / 2.0 + 0.21}]
+    if {[dict exists $options avoid]} {
+        set avoid [dict get $options avoid]
+        foreach end {top bottom} {
+            dict set heights $end [lmap tie_y [dict get $heights $end] {
+                if {$tie_y >= [lindex $avoid 0] && $tie_y <= [lindex $avoid 1]} continue
+                set tie_y
+            }]
+        }
+    }
 
-    # height: each tie at most this far from the centre of its row, which
-    # keeps a TopMetal1 tie inside the top plate contact and a metal5 tie
-    # clear of the gap to the next plate
-    set reach [expr {[dict get $options size] / 2.0 - 1.2}]
-    set ideal [expr {($top_y + $bottom_y - $height) / 2.0}]
     if {[dict exists $options y]} {
         set ideal [dict get $options y]
-    }
-    set block_y {}
-    for {set step 0} {$step <= round($pitch / $::draw::grid)} {incr step} {
-        foreach sign {1 -1} {
-            set y [snap [expr {$ideal + $sign * $step * $::draw::grid}]]
-            set fits 1
-            foreach tie_y [list $top_y $bottom_y] {
-                set offset [expr {$tie_y - $y - $plate / 2.0}]
-                set row [expr {round($offset / $pitch)}]
-                if {$row < 0 || $row >= [dict get $options rows]
-                        || abs($offset - $row * $pitch) > $reach} {
-                    set fits 0
+    } else {
+        set best {}
+        foreach top_y [dict get $heights top] {
+            foreach bottom_y [dict get $heights bottom] {
+                set distance [expr {abs($top_y - $bottom_y)}]
+                if {$best eq "" || $distance < [lindex $best 0]} {
+                    set best [list $distance $top_y $bottom_y]
                 }
             }
-            if {$fits} {
-                set block_y $y
-                break
-            }
         }
-        if {$block_y ne ""} {
-            break
-        }
-    }
-    if {$block_y eq ""} {
-        error "no place for the capacitor reaches both $top at $top_y and $bottom at $bottom_y"
+        set ideal [expr {([lindex $best 1] + [lindex $best 2] - $height) / 2.0}]
     }
 
-    set block [cap_block {*}$options x [expr {$left - $gap - [dict get $geometry width]}] y $block_y]
+    # Each tie at most reach from the centre of its row, which keeps a
+    # TopMetal1 tie inside the top plate contact and a metal5 tie clear of
+    # the gap to the next plate; the block height is the one nearest the
+    # ideal at which both ties land.
+    set reach [expr {[dict get $options size] / 2.0 - 1.2}]
+    set grid $::draw::grid
+    set best {}
+    foreach top_y [dict get $heights top] {
+        foreach bottom_y [dict get $heights bottom] {
+            if {abs($top_y - $bottom_y) < $space} {
+                continue
+            }
+            for {set i 0} {$i < $rows} {incr i} {
+                for {set j 0} {$j < $rows} {incr j} {
+                    set low [expr {max($top_y - $plate / 2.0 - $i * $pitch - $reach,
+                        $bottom_y - $plate / 2.0 - $j * $pitch - $reach)}]
+                    set high [expr {min($top_y - $plate / 2.0 - $i * $pitch + $reach,
+                        $bottom_y - $plate / 2.0 - $j * $pitch + $reach)}]
+                    set low [expr {ceil($low / $grid - 1e-6) * $grid}]
+                    set high [expr {floor($high / $grid + 1e-6) * $grid}]
+                    if {$low > $high} {
+                        continue
+                    }
+                    set y [snap [expr {min(max($ideal, $low), $high)}]]
+                    if {$best eq "" || abs($y - $ideal) < abs([lindex $best 0] - $ideal)} {
+                        set best [list $y $top_y $bottom_y]
+                    }
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "no place for the capacitor reaches both $top and $bottom"
+    }
+    lassign $best block_y top_y bottom_y
+
+    set right [expr {$left - $gap}]
+    if {[dict exists $options right]} {
+        set right [dict get $options right]
+    }
+    set block [cap_block {*}[dict remove $options top_y bottom_y right avoid] \
+        x [expr {$right - [dict get $geometry width]}] y $block_y]
     set column_x [lindex [dict get $block columns] end]
+    set half [expr {$width / 2.0}]
+    foreach net [list $top $bottom] tie_y [list $top_y $bottom_y] {
+        lassign [dict get $trunks $net] trunk_x low high
+        if {$tie_y < $low || $tie_y > $high} {
+            rect m4 [expr {$trunk_x - $half}] [expr {min($tie_y, $low) - $half}] \
+                [expr {$trunk_x + $half}] [expr {max($tie_y, $high) + $half}]
+        }
+    }
     stack $top_x $top_y 4 6
     wire m6 [dict get $::cap_array::rules top_width] $top_x $top_y $column_x $top_y
+    stack $bottom_x $bottom_y 4 5
     wire m5 $width $bottom_x $bottom_y $column_x $bottom_y
+    dict set block ties [list $top_y $bottom_y]
     return $block
 }
 

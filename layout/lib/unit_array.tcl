@@ -113,17 +113,21 @@ proc unit_array::pattern {units rows} {
     return $pattern
 }
 
-# unit_array DEVICE W L PATTERN GATES DRAINS SOURCE X Y PREFIX
+# unit_array DEVICE W L PATTERN GATES DRAINS SOURCE X Y PREFIX ?DUMMY?
 #
 # Rows of equal single-finger units with a dummy at both ends of every row.
-# PATTERN gives the device index of each unit, GATES and DRAINS a net for
-# each device.  Gates go down on metal2 risers to metal3 tracks below their
-# row, drains and sources up to metal3 tracks above it, every riser of a row
-# the same length.  Each net also has a metal4 bus at one side of the array,
-# alternately left and right, joining its tracks of all rows.  SOURCE is one
-# net for every device or a list with a net for each, and dummies have gate,
-# source and drain on its first net.
-proc unit_array {device w l pattern gates drains source x y prefix} {
+# PATTERN gives the device index of each unit, or -1 for a dummy, and
+# GATES and DRAINS a net for each device.  Gates go down on metal2 risers to
+# metal3 tracks below their row, drains and sources up to metal3 tracks
+# above it, every riser of a row the same length.  Each net also has a
+# metal4 bus at one side of the array, alternately left and right, joining
+# its tracks of all rows.  SOURCE is one net for every device or a list with
+# a net for each.  Dummies have gate, source and drain on DUMMY, by default
+# the first source net.  A DUMMY on no source or drain gets a track of its
+# own, the highest above every row, and its bus comes next after those of
+# the gates, which leaves the first source's bus on the side of the first
+# gate's where the array has one gate net.
+proc unit_array {device w l pattern gates drains source x y prefix {dummy {}}} {
     variable ::unit_array::rules
     variable ::unit_array::strip_half
     variable ::unit_array::gate_pad_half
@@ -136,7 +140,9 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
     } else {
         error "[llength $source] source nets for [llength $drains] devices"
     }
-    set source [lindex $sources 0]
+    if {$dummy eq ""} {
+        set dummy [lindex $sources 0]
+    }
 
     # a gate net may also be a drain net (a diode), and then has a track
     # below and above every row and one bus joining both
@@ -151,14 +157,22 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
     if {[llength [lsort -unique $above]] != [llength $above]} {
         error "a source net is also a drain net: $above"
     }
-    set nets [lmap net [concat $below $above] {if {[incr seen_net($net)] > 1} continue; set net}]
+    if {$dummy in $below} {
+        error "dummy net $dummy is also a gate net"
+    }
+    set nets [concat $below $above]
+    if {$dummy ni $above} {
+        set nets [concat $below [list $dummy] $above]
+        lappend above $dummy
+    }
+    set nets [lmap net $nets {if {[incr seen_net($net)] > 1} continue; set net}]
     set columns [llength [lindex $pattern 0]]
     foreach row $pattern {
         if {[llength $row] != $columns} {
             error "rows of the pattern differ in length"
         }
         foreach k $row {
-            if {$k < 0 || $k >= [llength $drains]} {
+            if {$k < -1 || $k >= [llength $drains]} {
                 error "pattern names device $k, which has no drain net"
             }
         }
@@ -220,7 +234,7 @@ proc unit_array {device w l pattern gates drains source x y prefix} {
                 lassign [pin $name S] sx sy
                 rect m1 $gx [expr {$gy - $gate_pad_half}] [expr {$sx + $strip_half}] [expr {$gy + $gate_pad_half}]
                 rect m1 [expr {$sx - $strip_half}] [expr {$gy - $gate_pad_half}] [expr {$sx + $strip_half}] $sy
-                set terminals [list D $source S $source]
+                set terminals [list D $dummy S $dummy]
             } else {
                 set terminals [list G [lindex $gates $k] D [lindex $drains $k] S [lindex $sources $k]]
             }
