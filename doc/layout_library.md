@@ -6,7 +6,7 @@ The procedures are in `layout/lib` and are loaded by `layout/lib/cell.tcl`. High
 
 ## Unit arrays
 
-`unit_array` draws the rows. Gates are contacted at the bottom of each unit and go down on metal2 risers to metal3 gate tracks below the row. Drains and sources go up on metal2 risers to metal3 tracks above the row, one track for the common source and one for each drain net. Every riser of a row has the same length whichever track it ends on, and every track runs the whole width of the array. Each net then has a metal4 bus at one side of the array that joins its tracks of all rows, and the buses alternate left and right, so that the two drains of a pair leave at opposite sides by the same length. A dummy has its gate tied to its source by metal1, and both of its diffusions go to the source track, so it is off and LVS drops it as a shorted device.
+`unit_array` draws the rows. Gates are contacted at the bottom of each unit and go down on metal2 risers to metal3 gate tracks below the row. Drains and sources go up on metal2 risers to metal3 tracks above the row, one track for the common source and one for each drain net. Every riser of a row has the same length whichever track it ends on, and every track runs the whole width of the array. Each net then has a metal4 bus at one side of the array that joins its tracks of all rows, and the buses alternate left and right, so that the two drains of a pair leave at opposite sides by the same length. A dummy has its gate tied to its source by metal1, and both of its diffusions go to the source track, so it is off and LVS drops it as a shorted device. A dummy net other than the source (`dummy`) has a track of its own, the highest of every row, where the source is a net that dummies must not load.
 
 A gate net may also be one of the drain nets, as in a mirror whose reference unit is a diode. That net then has a gate track below and a drain track above every row, and one bus joins them all.
 
@@ -23,12 +23,12 @@ A gate net may also be one of the drain nets, as in a mirror whose reference uni
 
 | Procedure | Parameters (default) | Draws |
 |---|---|---|
-| `mirror_array` | `units`, `drains` (required), `device` (sg13_hv_nmos), `w` (2), `l` (2), `rows` (1), `gate` (g), `source` (s, or a net for each device, the dummies on the first), `x`, `y` (0), `prefix` (u), `pattern` (computed) | a current mirror: one device for each entry of `units`, all gates on one net and all sources on another |
-| `matched_pair` | `device` (sg13_hv_nmos), `w` (5), `l` (10), `units` (2), `rows` (2), `gates` (g1 g2), `drains` (d1 d2), `source` (s), `x`, `y`, `prefix` | an input pair on a common source; with two rows the units stand cross-coupled |
+| `mirror_array` | `units`, `drains` (required), `device` (sg13_hv_nmos), `w` (2), `l` (2), `rows` (1), `gate` (g), `source` (s, or a net for each device, the dummies on the first), `x`, `y` (0), `prefix` (u), `pattern` (computed, -1 for a dummy site), `spares` (0 dummy sites inside the array, placed as the units of one more device, for unit counts that fill no number of rows), `dummy` (the first source) | a current mirror: one device for each entry of `units`, all gates on one net and all sources on another |
+| `matched_pair` | `device` (sg13_hv_nmos), `w` (5), `l` (10), `units` (2), `rows` (2), `gates` (g1 g2), `drains` (d1 d2), `source` (s), `x`, `y`, `prefix`, `dummy` (the source) | an input pair on a common source; with two rows the units stand cross-coupled |
 | `enclose_array` | array, net, ring type (p) | the guard ring and its tie |
 | `guard_ring` | net, box, ring type (p) | a p+ substrate ring, or an n+ ring with its n-well |
 
-Instances are named `PREFIXrow_column`, the dummies being columns 0 and the last. `mirror_array` and `matched_pair` return the array's box, its instances and dummies, the bus of each net (x, lowest track, top end), the unit pitch in x and y and the arrangement.
+Instances are named `PREFIXrow_column`, the dummies being columns 0 and the last and any spare sites. `mirror_array` and `matched_pair` return the array's box, its instances and dummies, the bus of each net (x, lowest track, top end), the unit pitch in x and y and the arrangement.
 
 In the cross-coupled pair (`A B` over `B A` between dummies) every unit of either device has one dummy and two units of the other device beside it. The gate width W of a device is its unit count times the unit width, because each unit has one finger.
 
@@ -58,55 +58,56 @@ Each procedure builds a small cell that goes through the whole sign-off flow. Th
 
 The two amplifiers of the electrode loops, `ota_ox` and `ota_red`, are drawn from these procedures by `layout/ota_ox.tcl` and `layout/ota_red.tcl`. Every pair and mirror group is one array in its own guard ring, and a single device is an array of one unit between two dummies. The units of a group are all of one size, so each mirror ratio is a unit count.
 
-The arrays stand on shelves, one shelf above another and the arrays of a shelf side by side. Every bus leaves at its top end on metal5 straight to the left, over its own array and every array between it and the channel, to a metal4 trunk of its net in a channel left of the shelves. Because every stub crosses the channel, the stubs of different nets must stand at least 0.8 um apart in height. `side_channel` fails where two do not, and the cell script then raises an array on its shelf (the rise of its tier) until its stubs clear those of the arrays to its left. The input pair stands next to the channel, so that its gates and drains reach their trunks by the shortest stubs.
+The arrays stand on shelves, one shelf above another and the arrays of a shelf side by side. Every bus leaves at its top end on metal5 straight to the left, over its own array and every array between it and the channel, to a metal4 trunk of its net in a channel left of the shelves. Because every stub crosses the channel, the stubs of different nets must stand at least 0.8 um apart in height. `side_channel` fails where two do not, and the cell script then raises an array on its shelf (the rise of its tier) until its stubs clear those of the arrays to its left. The input pair stands next to the channel on the lowest shelf, so that its gates and drains reach their trunks by the shortest stubs.
 
-The gate capacitor `cg` (25 units of cap_cmim 23 x 23 um) stands left of the channel from the foot of the shelves up, and the trunks of `gate` and `x` are the two nearest it, so that each plate reaches its trunk by a short straight tie. The height of each cell is that of the capacitor and the foot below it, and the width is that of the capacitor, the channel and the widest array together (the 0.6/60 um loads of `ota_ox`, the 0.4/30 um mirror `m3 m8a m8b` of `ota_red`).
+The lag capacitors stand left of the channel from the foot up: `c2` (4 units of cap_cmim 18 x 18 um, `y` to `vss`) next to the channel and `cg` (25 units of 23 x 23 um, `x` to `vss`) behind it. Both bottom plates are on `vss`. Each top plate is tied on TopMetal1 from the trunk of `x` or `y`, the two leftmost, and each bottom plate on metal5 from a stub of `vss`. The trunk of `y` runs down to the lower row of `c2`, and the ties of `cg` pass above `c2`.
+
+The dummies of the lead array (sources on the output, `o` in `ota_ox` and `gate` in `ota_red`) stand on `vss`, and those of `md` in `ota_red` (source on `gate`) on `vdd`, so that no dummy loads the output. In the lead array the track next to the output is `r`, which follows it through the diode `mrr`.
 
 | Shelf | `ota_ox`, left to right (units) | `ota_red`, left to right (units) |
 |---|---|---|
-| 1 | loads `m3 m3x` (1, 1) in two rows | mirror `m4 m7` (1, 1) in two rows, tail `mt` |
-| 2 | loads `m4 m4x` (1, 1) in two rows | floor diode `mf`, `mrs` raised 0.3 um |
-| 3 | `mt` and `mrs` (4, 1 of 0.75/20 um) | sink `m5 m6a m6b` (2, 4 of 20/1.2 um) on `fl`, lead replica `mrr0..7` and `mr` (8, 1) |
-| 4 | lead replica `mrr0..7` and `mr` (8, 1) | mirror `m3 m8a m8b` (1, 2) |
-| 5 | pmos pair `m1 m2` (two 5/4 um units each, cross-coupled) in an n-well ring on `tail`, sink `m5 m6a m6b` (2, 4 of 20/0.9 um) on `fl` raised 0.8 um, mirror `m10 m11` (1, 1) in two rows raised 3.8 um | nmos pair `m1 m2` (four 10/2 um units each, in two rows) |
-| 6 | mirror `m7 m8a m8b` (1, 2) | |
-| 7 | floor diode `mf` | |
+| 1 | pair `m1 m2` (8, 8 of 10/0.6 um) in two rows, mirror `m3 m4` (2, 2 of 6/8 um) in two rows, `mc1` (2 of 10/1 um) in an n+ ring on `a`, `mset` raised 1 um | pair `m1 m2` (6, 6 of 10/0.8 um) in two rows, mirror `m3 m4` (2, 2 of 6/8 um) in two rows, followers `mfs mfw` (2, 2 of 5/10 um) in two rows raised 2.8 um, sinks `mfsb mfwb mfcb` (2, 2, 2 of 0.5/10 um) in two rows, `mc1` (4 of 10/1 um) in an n+ ring on `a` raised 11.1 um |
+| 2 | `mb` (2 of 10/1 um) in an n+ ring on `gate`, lead `mrr mr mr2` (16, 1, 4 of 1/10 um) in three rows | `md` (2 of 10/1 um), lead `mrr mr mr2` (20, 1, 4 of 1/10 um and 2 spares) in three rows, `msn msq` (1, 16 of 1/10 um and 1 spare) in three rows raised 7.2 um |
+| 3 | `md`, `msk` raised 2.8 um | `mt mrs mrd msk` (20, 1, 1, 1 of 0.5/20 um and 1 spare) in three rows |
+| 4 | `mt mrs mrd mbs` (10, 1, 1, 2 of 0.5/20 um and 2 spares) in four rows | `mfc`, `mset` raised 0.3 um |
+| 5 | `msn` | `msp` |
+
+The pmos pairs and the other pmos arrays have n+ rings in their n-wells on `vdd`, but `mc1` on `a` and the `ota_ox` buffer `mb` on `gate`. The nmos arrays have p+ rings on `vss`, tied through a metal1 tab where `vss` has no bus in the array. Every trunk carries a label of its net, a port label for the ports and a plain label for the inner nets, which `check_ring` and `check_centroid` need. The 0.5/20 um pmos array of `ota_ox` in seven rows failed the kit's LU.a, since p+ in its middle rows stood more than 20 um from the ring; the bias arrays have four and three rows. The shelves of `ota_red` are as wide as the 0.3/80 um `msp` between its two dummies, 252 um.
 
 `make rings` runs `check_ring` on every ring of both cells, and `make centroids` runs `check_centroid -array` on every array of more than one device.
-
-The pmos arrays and the `ota_ox` pair have n+ rings in their n-wells, on `vdd` and on `tail`. The nmos arrays have p+ rings on `vss`, tied through a metal1 tab where `vss` has no bus in the array (the sink and the `ota_red` pair). Every trunk carries a label of its net, a port label for the ports and a plain label for the inner nets, which `check_ring` and `check_centroid` need.
 
 | Procedure | Draws |
 |---|---|
 | `stack_arrays SHELVES` | each tier `{PROCEDURE OPTIONS NET TYPE ?RISE?}` of a shelf as an array in its guard ring, the shelves one above another and the arrays of a shelf side by side, 4 um apart between rings and wells, each array raised by its rise above the foot of its shelf; returns the arrays with their ring, outline and tie |
-| `side_channel ARRAYS ORDER` | a metal4 trunk for each net of `ORDER` from the left, 0.8 um apart, and a metal5 stub from every bus end and metal1 tab to its trunk; fails where stubs of two nets stand less than 0.8 um apart in height; returns each trunk's x and lowest and highest point |
-| `channel_capacitor TRUNKS TOP BOTTOM OPTIONS` | a `cap_block` left of the channel, its top plate tied on TopMetal1 and its bottom plate on metal5 to the two trunks, placed so that both ties land inside a row of plates, as near the height `y` of `OPTIONS` as that allows, or centred on the ties without it |
+| `side_channel ARRAYS ORDER` | a metal4 trunk for each net of `ORDER` from the left, 0.8 um apart, and a metal5 stub from every bus end and metal1 tab to its trunk; fails where stubs of two nets stand less than 0.8 um apart in height; returns each trunk's x, lowest and highest point and the heights of its stubs |
+| `channel_capacitor TRUNKS TOP BOTTOM OPTIONS` | a `cap_block` left of the channel, or with its right edge at `right`, its top plate tied on TopMetal1 and its bottom plate on metal5 from a stub of each trunk, or from the height `top_y` or `bottom_y` with the trunk drawn on to it; placed so that both ties land inside a row of plates, clear of each other's via stacks and outside the heights `avoid`, as near the height `y` of `OPTIONS` as that allows, or centred on the nearest stubs without it |
 | `cap_block size columns rows` | the kit's cap_cmim array, whose generator joins only the plates of a column, with the columns joined on TopMetal1 across the middle row and on metal5 in the gaps between columns |
 | `label_trunks TRUNKS PORTS` | a port label on each trunk of `PORTS`, in their order, and a plain label on every other trunk |
 
 `make test` runs `tests/side_channel/run`, whose cases (`tests/cases/side_channel_cases.tcl`) put stubs of two nets exactly 0.8 um apart and 0.795 um apart, above and below and in both orders, stubs of one net 0.4 um apart, a metal1 tab 0.5 um and 0.8 um from a stub, a net without a trunk, a trunk without a stub and a bus without its end. Only the cases at 0.8 um, of one net and with the tab 0.8 um away pass.
 
-The ports run down their trunks to the foot of the cell, where their labels stand on metal4, so that the loop can reach them from below. Their places below are in the coordinates of each cell. The lower left corner of `ota_ox` is at (-147.28, -2.26) um and that of `ota_red` at (-145.86, -2.88) um, as in the single-column layout of commit 7a965cb, and every port stands where it stood there.
+The ports run down their trunks to the foot of the cell, where their labels stand on metal4, so that the loop can reach them from below. Their places below are in the coordinates of each cell. The lower left corner of `ota_ox` is at (-191.08, -2.90) um and that of `ota_red` at (-192.68, -2.88) um.
 
 | Port | `ota_ox` x | `ota_red` x |
 |---|---|---|
-| `gate` | -19.68 um | -18.26 um |
-| `vdd` | -18.08 um | -16.66 um |
-| `vss` | -17.28 um | -15.86 um |
-| `vset` | -16.48 um | -15.06 um |
-| `we` | -15.68 um | -14.26 um |
-| `bp` | -14.88 um | -13.46 um |
-| `bn` | | -12.66 um |
-| foot (y) | -2.06 um | -2.68 um |
+| `gate` | -18.88 um | -20.48 um |
+| `vdd` | -18.08 um | -18.08 um |
+| `vss` | -16.48 um | -17.28 um |
+| `bp` | -15.68 um | -16.48 um |
+| `bn` | -14.88 um | -15.68 um |
+| `vsink` | -14.08 um | |
+| `vset` | -13.28 um | -14.88 um |
+| `we` | -12.48 um | -14.08 um |
+| foot (y) | -2.70 um | -2.68 um |
 
-`signoff run signoff/frontend.toml --only drc,lvs,pex` on commit d1de1c2 passed all nine cells. The five test cells gave the areas above, and the amplifiers these:
+`signoff run signoff/frontend.toml --only drc,lvs,pex` after `make layout netlist extract` on commit 6966d50 passed all twelve cells and gave these figures. The output capacitance is the sum of the extracted capacitors on `o` (`ota_ox`) and `gate` (`ota_red`) in `build/merged`, which leaves out the devices; `r` is the largest part.
 
-| Cell | Area | Devices matched in LVS | Wiring capacitance |
-|---|---|---|---|
-| `ota_ox` | 41,573 um2 | 27, 6 ports | 1,196 fF |
-| `ota_red` | 38,786 um2 | 23, 7 ports | 855 fF |
+| Cell | Area | Wiring capacitance | Output capacitance | Of it to `r` |
+|---|---|---|---|---|
+| `ota_ox` | 42,145 um2 | 1,394 fF | 147 fF | 56 fF |
+| `ota_red` | 55,246 um2 | 2,252 fF | 171 fF | 66 fF |
 
-The same run on commit 7a965cb, with every array of a cell in one column, gave 53,872 um2 and 1,147 fF for `ota_ox` and 51,595 um2 and 805 fF for `ota_red`.
+`cg` and `c2` take 15,228 um2 and 1,521 um2 of plates. No device stands under them, because the stubs of the arrays run on metal5, the layer of the bottom plates.
 
 ## Loop cells
 
@@ -119,6 +120,8 @@ The loop reference and the two loops are drawn from the same procedures. `loop_o
 | `loop_bias` | `layout/loop_bias.tcl` | `mp1` and `mp2` as a 1:1 pmos mirror of 2/20 um units in an n+ ring on `vdd`, `m1`, `m2a` to `m2d` and `msn` as a 1:4:1 nmos mirror of 2/10 um units with sources on `vss`, `s` and `vss` in a p+ ring, the degeneration `r0` to `r3` as single 0.3/240 um devices of the kit's generator in series with `ms` in a second p+ ring, `mpu` in its own n+ ring | `check_ring`, `check_ring -n`, `check_centroid -array` on both mirrors | 7,605 um2 | | | |
 | `loop_ox` | `layout/loop_ox.tcl` | `integrator_ox` below `ota_ox` | `check_ring` | 65,911 um2 | 3.6 um | 5.1 fF | 0.025 fF |
 | `loop_red` | `layout/loop_red.tcl` | `integrator_red` below `ota_red` | `check_ring` | 63,274 um2 | 3.6 um | 5.2 fF | 0.019 fF |
+
+The same run on commit 6966d50, with the amplifiers of the second-pass schematics, gave 53,953 um2 for `loop_ox` and 71,193 um2 for `loop_red`.
 
 ## Centroid check
 
