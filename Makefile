@@ -110,9 +110,9 @@ rings: layout
 	layout/check_ring build/mag/ota_red.mag vss sink_0_0 sink_0_1 sink_0_2 sink_0_3 sink_0_4 sink_1_0 sink_1_1 sink_1_2 sink_1_3 sink_1_4
 	layout/check_ring -n build/mag/ota_red.mag a cascode_0_0 cascode_0_1 cascode_0_2 cascode_0_3 cascode_0_4 cascode_0_5
 	layout/check_ring -n build/mag/ota_red.mag vdd detector_0_0 detector_0_1 detector_0_2 detector_0_3
-	layout/check_ring build/mag/ota_red.mag vss lead_0_0 lead_0_1 lead_0_2 lead_0_3 lead_0_4 lead_0_5 lead_0_6 lead_0_7 lead_0_8 lead_0_9 lead_0_10 lead_1_0 lead_1_1 lead_1_2 lead_1_3 lead_1_4 lead_1_5 lead_1_6 lead_1_7 lead_1_8 lead_1_9 lead_1_10 lead_2_0 lead_2_1 lead_2_2 lead_2_3 lead_2_4 lead_2_5 lead_2_6 lead_2_7 lead_2_8 lead_2_9 lead_2_10
+	layout/check_ring build/mag/ota_red.mag vss lead_0_0 lead_0_1 lead_0_2 lead_0_3 lead_0_4 lead_0_5 lead_0_6 lead_0_7 lead_0_8 lead_0_9 lead_1_0 lead_1_1 lead_1_2 lead_1_3 lead_1_4 lead_1_5 lead_1_6 lead_1_7 lead_1_8 lead_1_9 lead_2_0 lead_2_1 lead_2_2 lead_2_3 lead_2_4 lead_2_5 lead_2_6 lead_2_7 lead_2_8 lead_2_9
 	layout/check_ring build/mag/ota_red.mag vss copy_0_0 copy_0_1 copy_0_2 copy_0_3 copy_0_4 copy_0_5 copy_0_6 copy_0_7 copy_1_0 copy_1_1 copy_1_2 copy_1_3 copy_1_4 copy_1_5 copy_1_6 copy_1_7 copy_2_0 copy_2_1 copy_2_2 copy_2_3 copy_2_4 copy_2_5 copy_2_6 copy_2_7
-	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_0_6 bias_0_7 bias_0_8 bias_0_9 bias_1_0 bias_1_1 bias_1_2 bias_1_3 bias_1_4 bias_1_5 bias_1_6 bias_1_7 bias_1_8 bias_1_9 bias_2_0 bias_2_1 bias_2_2 bias_2_3 bias_2_4 bias_2_5 bias_2_6 bias_2_7 bias_2_8 bias_2_9
+	layout/check_ring -n build/mag/ota_red.mag vdd bias_0_0 bias_0_1 bias_0_2 bias_0_3 bias_0_4 bias_0_5 bias_0_6 bias_0_7 bias_0_8 bias_0_9 bias_0_10 bias_1_0 bias_1_1 bias_1_2 bias_1_3 bias_1_4 bias_1_5 bias_1_6 bias_1_7 bias_1_8 bias_1_9 bias_1_10 bias_2_0 bias_2_1 bias_2_2 bias_2_3 bias_2_4 bias_2_5 bias_2_6 bias_2_7 bias_2_8 bias_2_9 bias_2_10
 	layout/check_ring build/mag/ota_red.mag vss shifter_0_0 shifter_0_1 shifter_0_2
 	layout/check_ring -n build/mag/ota_red.mag vdd settle_0_0 settle_0_1 settle_0_2
 	layout/check_ring -n build/mag/ota_red.mag vdd load_0_0 load_0_1 load_0_2

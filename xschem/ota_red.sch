@@ -61,8 +61,8 @@ C {lab_pin.sym} 780 0 0 0 {name=p17 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 820 30 0 1 {name=p18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=mfcb
-w=1u
-l=10u
+w=4u
+l=40u
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -72,7 +72,7 @@ C {lab_pin.sym} 980 0 0 0 {name=p21 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1020 30 0 1 {name=p22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=p23 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=mt
-w=10u
+w=12u
 l=20u
 m=1
 model=sg13_hv_pmos
@@ -160,7 +160,7 @@ C {lab_pin.sym} 980 200 0 0 {name=p53 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1020 230 0 1 {name=p54 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1020 200 0 1 {name=p55 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=mrr
-w=20u
+w=17u
 l=10u
 m=1
 model=sg13_hv_nmos
