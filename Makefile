@@ -7,7 +7,7 @@ CONFIG := signoff/frontend.toml
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps test-rebuild rings centroids shields crossings injection oneway sizing amplifiers behavioural clean trnoise
+.PHONY: all layout netlist benches extract signoff budget check test test-merge test-rings test-centroid test-shield test-side-channel test-budget test-sizing test-analysis test-tolerance test-trim-steps test-rebuild rings centroids shields crossings injection oneway sizing amplifiers loopmodel behavioural clean trnoise
 
 all: layout netlist benches signoff
 
@@ -215,14 +215,29 @@ trnoise: build/netlist/loop_bias.spice build/netlist/loop_ox.spice build/netlist
 sizing:
 	mkdir -p build/sizing
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	echo 'set num_threads=1' >> build/sizing/.spiceinit
 	tclsh analysis/sizing/sizing.tcl build/sizing > build/sizing/tables.md || { tail build/sizing/tables.md; exit 1; }
 	cat build/sizing/tables.md
 
-# loop amplifiers on their schematics, three corners and a widened tail, outside CI
+# loop amplifiers on their schematics, three corners and the weak-OTA sizes, outside CI
 amplifiers: netlist
 	mkdir -p build/amplifiers
 	tclsh analysis/loops/amplifiers.tcl build/netlist build/amplifiers > build/amplifiers/tables.md || { tail build/amplifiers/tables.md; exit 1; }
 	cat build/amplifiers/tables.md
+
+# hand loop model on the figures of make amplifiers, over the Randles ranges, outside CI
+AMPLIFIER_FIGURES := build/amplifiers/figures.txt
+
+loopmodel: $(AMPLIFIER_FIGURES)
+	mkdir -p build/loopmodel
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/loopmodel/
+	echo 'set num_threads=1' >> build/loopmodel/.spiceinit
+	tclsh analysis/loops/loopmodel.tcl $(AMPLIFIER_FIGURES) build/loopmodel > build/loopmodel/tables.md || { tail build/loopmodel/tables.md; exit 1; }
+	cat build/loopmodel/tables.md
+
+$(AMPLIFIER_FIGURES):
+	@echo "no amplifier figures in $@; run make amplifiers first"
+	@exit 1
 
 test-sizing:
 	tests/sizing/run

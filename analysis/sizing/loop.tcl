@@ -1,31 +1,160 @@
 set pi [expr {acos(-1.0)}]
 
-# output network of the OTA: rout in parallel with the lead (r in series with cf) and the cascode gate
-proc output_network {rout r cf cgg} {
-    if {$rout <= 0 || $cf <= 0 || $r < 0 || $cgg < 0} {
-        error "output network needs rout and cf above zero and no negative r or cgg"
+# numbers above zero, or at or above zero where zero is allowed
+proc check_values {what names values {zero_allowed {}}} {
+    foreach name $names value $values {
+        if {![is_number $value]} {
+            error "$what: $name is not a number: $value"
+        }
+        if {$value < 0 || ($value == 0 && $name ni $zero_allowed)} {
+            error "$what: $name must be above zero: $value"
+        }
     }
-    if {$r == 0} {
-        return [list {} [list [expr {1.0 / ($rout * ($cf + $cgg))}]]]
-    }
-    set b [expr {$r * $cf + $rout * $cf + $rout * $cgg}]
-    set a [expr {$rout * $r * $cf * $cgg}]
-    set zero [expr {1.0 / ($r * $cf)}]
-    if {$a == 0} {
-        return [list [list $zero] [list [expr {1.0 / $b}]]]
-    }
-    set root [expr {sqrt($b * $b - 4.0 * $a)}]
-    return [list [list $zero] [list [expr {($b - $root) / (2.0 * $a)}] [expr {($b + $root) / (2.0 * $a)}]]]
 }
 
-# loop gain of one channel as dc gain, zeros and poles in rad/s
-proc loop_gain {gm_ota rout r cf cgg gm gt cdl rs} {
-    lassign [output_network $rout $r $cf $cgg] zeros poles
-    lappend poles [expr {1.0 / ($cdl * ($rs + 1.0 / $gt))}]
+# n(s) of z(s) = d(s) / n(s) at s = -sigma, d(s) the product of (1 + s tau) of the branches
+proc network_numerator {rout co branches sigma} {
+    set sum [expr {1.0 / $rout - $sigma * $co}]
+    foreach branch $branches {
+        lassign $branch r c
+        set sum [expr {$sum * (1.0 - $sigma * $r * $c)}]
+    }
+    set k 0
+    foreach branch $branches {
+        lassign $branch r c
+        set term [expr {-$sigma * $c}]
+        set j 0
+        foreach other $branches {
+            if {$j != $k} {
+                lassign $other rj cj
+                set term [expr {$term * (1.0 - $sigma * $rj * $cj)}]
+            }
+            incr j
+        }
+        set sum [expr {$sum + $term}]
+        incr k
+    }
+    return $sum
+}
+
+# root of the numerator between a and b, which it brackets, by bisection in log
+proc network_root {rout co branches a b} {
+    set na [network_numerator $rout $co $branches $a]
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($a * $b)}]
+        set nm [network_numerator $rout $co $branches $middle]
+        if {$na * $nm <= 0} {
+            set b $middle
+        } else {
+            set a $middle
+            set na $nm
+        }
+        if {$b / $a - 1.0 < 1e-12} {
+            break
+        }
+    }
+    return [expr {sqrt($a * $b)}]
+}
+
+# output node: rout in parallel with co and with each branch {r c}, r in series with c;
+# zeros and poles in rad/s, real and interlaced as in any RC impedance
+proc output_network {rout co branches} {
+    check_values "output network" {rout co} [list $rout $co] co
+    set series {}
+    foreach branch $branches {
+        if {[llength $branch] != 2} {
+            error "output network: branch '$branch' is not a resistor and a capacitor"
+        }
+        lassign $branch r c
+        check_values "output network" {r c} [list $r $c] {r c}
+        if {$c == 0} {
+            continue
+        } elseif {$r == 0} {
+            set co [expr {$co + $c}]
+        } else {
+            lappend series [list $r $c]
+        }
+    }
+    if {$co == 0 && [llength $series] == 0} {
+        error "output network without a capacitor"
+    }
+    set zeros {}
+    foreach branch $series {
+        lassign $branch r c
+        lappend zeros [expr {1.0 / ($r * $c)}]
+    }
+    set zeros [lsort -real $zeros]
+    set poles {}
+    set low [expr {1e-9 * min(1.0 / $rout / max($co, 1e-300), [lindex [concat $zeros 1e300] 0])}]
+    foreach zero $zeros {
+        if {$zero <= $low} {
+            lappend poles $zero
+        } else {
+            lappend poles [network_root $rout $co $series $low $zero]
+        }
+        set low $zero
+    }
+    if {$co > 0} {
+        set high [expr {2.0 * $low}]
+        set start [network_numerator $rout $co $series $low]
+        while {$start * [network_numerator $rout $co $series $high] > 0} {
+            set high [expr {2.0 * $high}]
+        }
+        lappend poles [network_root $rout $co $series $low $high]
+    }
+    return [list $zeros $poles]
+}
+
+# loop gain of one channel as dc gain, zeros and poles in rad/s, the electrode pole last;
+# amplifier: gm rout lead cg lag c2 co, and follower_gm follower_c where a follower drives
+# the cascode gate; cascode: gm gt cgg at the electrode current
+proc loop_gain {amplifier cascode cdl rs} {
+    foreach name {gm rout lead cg lag c2 co} {
+        if {![dict exists $amplifier $name]} {
+            error "amplifier without $name"
+        }
+    }
+    foreach name {gm gt cgg} {
+        if {![dict exists $cascode $name]} {
+            error "cascode without $name"
+        }
+    }
+    dict with amplifier {}
+    check_values amplifier {gm rout} [list $gm $rout]
+    check_values cascode {gm gt cgg} [list [dict get $cascode gm] [dict get $cascode gt] [dict get $cascode cgg]] cgg
+    check_values electrode {cdl rs} [list $cdl $rs] rs
+    set cgg [dict get $cascode cgg]
+    set follower [dict exists $amplifier follower_gm]
+    if {$follower} {
+        check_values follower {follower_gm follower_c} [list [dict get $amplifier follower_gm] [dict get $amplifier follower_c]] follower_c
+    } else {
+        set co [expr {$co + $cgg}]
+    }
+    lassign [output_network $rout $co [list [list $lead $cg] [list $lag $c2]]] zeros poles
+    if {$follower} {
+        lappend poles [expr {[dict get $amplifier follower_gm] / ([dict get $amplifier follower_c] + $cgg)}]
+    }
+    set gt [dict get $cascode gt]
+    lappend poles [expr {$gt / ($cdl * (1.0 + $gt * $rs))}]
     if {$rs > 0} {
         lappend zeros [expr {1.0 / ($rs * $cdl)}]
     }
-    return [list [expr {$gm_ota * $rout * $gm / $gt}] $zeros $poles]
+    return [list [expr {$gm * $rout * [dict get $cascode gm] / $gt}] $zeros $poles]
+}
+
+# cascode at one electrode current from its gate sweep: gate, gm, gm + gmb + gds (gmb only
+# where the body is not on the source, the oxidation nmos), gds, cgg and the drain currents
+proc cascode_point {table channel current} {
+    if {$channel ni {ox red}} {
+        error "no channel $channel"
+    }
+    set sweep [dict get $table v-sweep]
+    set gate [at_level $sweep [dict get $table electrode] $current]
+    foreach name {gm gmb gds cgg start small end} {
+        set $name [value_at $sweep [dict get $table $name] $gate]
+    }
+    set gt [expr {$channel eq "ox" ? $gm + $gmb + $gds : $gm + $gds}]
+    return [dict create gate $gate gm $gm gt $gt gds $gds cgg $cgg start $start small $small end $end]
 }
 
 proc gain_magnitude {loop w} {

@@ -69,16 +69,8 @@ foreach {corner process temp vdd} $corners {
     }
 }
 
-# cascode quantities at one current: gate, gm, gm + gmb + gds (gmb only where the body is not on the source), cgg
 proc cascode_at {corner channel current} {
-    set table [dict get $::cascode $corner $channel]
-    set sweep [dict get $table v-sweep]
-    set gate [at_level $sweep [dict get $table electrode] $current]
-    foreach name {gm gmb gds cgg start small end} {
-        set $name [value_at $sweep [dict get $table $name] $gate]
-    }
-    set gt [expr {$channel eq "ox" ? $gm + $gmb + $gds : $gm + $gds}]
-    return [dict create gate $gate gm $gm gt $gt gds $gds cgg $cgg start $start small $small end $end]
+    return [cascode_point [dict get $::cascode $corner $channel] $channel $current]
 }
 
 puts "## Cascodes\n"
@@ -241,7 +233,8 @@ proc channel_loop {corner channel current cdl rs k gm_ota a0} {
     set point [cascode_at $corner $channel $current]
     set rout [expr {$a0 / $gm_ota}]
     set r [expr {$k > 0 ? $rout / ($k - 1.0) : 0.0}]
-    return [loop_gain $gm_ota $rout $r $::cf [dict get $point cgg] [dict get $point gm] [dict get $point gt] $cdl $rs]
+    set amplifier [dict create gm $gm_ota rout $rout lead $r cg $::cf lag 0 c2 0 co 0]
+    return [loop_gain $amplifier $point $cdl $rs]
 }
 
 # current where the electrode pole meets the output pole, or nothing outside the range
@@ -327,7 +320,7 @@ foreach cdl $cdls {
         }
     }
 }
-lassign [output_network $rout [expr {$rout / ($lead - 1.0)}] $cf 40e-15] zeros poles
+lassign [output_network $rout 40e-15 [list [list [expr {$rout / ($lead - 1.0)}] $cf]]] zeros poles
 puts "Oxidation loop at typical, candidate OTA, gate filter [si [expr {$cf * 1e12}] 3] pF, lead resistor [si [expr {$rout / ($lead - 1.0) / 1e6}] 3] MOhm (output pole [si [expr {[lindex $poles 0] / (2 * $pi)}] 3] Hz, zero [si [expr {[lindex $zeros 0] / (2 * $pi)}] 3] Hz, gate pole [si [expr {[lindex $poles 1] / (2 * $pi)}] 3] Hz at 40 fF)\n"
 puts [format_table {Cdl Rs {Current (A)} {Electrode pole (Hz)} {Margin without lead (deg)} {Margin with lead (deg)} {Crossing (Hz)}} $rows]
 puts ""
