@@ -31,4 +31,4 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, and on the PATH Magic 8.
 
 The sign-off simulates the kit extraction of each cell with its parallel MIM units merged (`make extract`, see `doc/integrators.md`). The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells, views and faults not met or not built yet, each with its reason. CI (`.ci/run`) runs `make check` and prints that list.
 
-`make crossings` runs the integrator benches once at the five crossing corners of the locked list, outside CI. `make injection` runs the bare reset switches that `doc/integrators.md` compares with equation 3.9, `make behavioural` runs ideal conversions against the generated clock and ramps (`doc/analysis.md`), `make sizing` runs the device sweeps and loop analysis of `doc/sizing.md`, `make amplifiers` runs the loop amplifiers on their own at three corners and with a widened tail (`doc/loops.md`), and `make oneway` runs the extracted integrators with each electrode 100 mV on the wrong side of its set point (finding R11 in `doc/design_review.rst`). `signoff sim signoff/frontend.toml BENCH --corner NAME` runs one bench while designing.
+`make crossings` runs the integrator benches once at the five crossing corners of the locked list, outside CI. `make injection` runs the bare reset switches that `doc/integrators.md` compares with equation 3.9, `make behavioural` runs ideal conversions against the generated clock and ramps (`doc/analysis.md`), `make sizing` runs the device sweeps and loop analysis of `doc/sizing.md`, `make amplifiers` runs the loop amplifiers on their own at three corners and with the weak-OTA sizes (`doc/loops.md`), `make loopmodel` runs the hand loop model on their figures over the Randles ranges (`doc/sizing.md`), and `make oneway` runs the extracted integrators with each electrode 100 mV on the wrong side of its set point (finding R11 in `doc/design_review.rst`). `signoff sim signoff/frontend.toml BENCH --corner NAME` runs one bench while designing.

@@ -7,59 +7,69 @@ Each electrode is held at its set point by a loop of two parts: the integrator's
 | Cell | Ports | Contents |
 |---|---|---|
 | `loop_bias` | `vdd`, `vss`, `bp`, `bn` | beta multiplier with a MOS degeneration resistor and start-up; `bp` and `bn` are the gate voltages of its pmos and nmos mirrors |
-| `ota_ox` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp` | oxidation amplifier: pmos input pair, output stage, gate capacitor and lead |
-| `ota_red` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp`, `bn` | reduction amplifier: nmos input pair, the same output stage and lead |
-| `loop_ox` | `vdd`, `vss`, `vset`, `we`, `vc`, `vpre`, `rst`, `rst_n`, `trim_n0` to `trim_n4`, `bp` | `integrator_ox` with `ota_ox` on its cascode gate |
+| `ota_ox` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp`, `bn`, `vsink` | oxidation amplifier: pmos input pair, one mirror, lead and lag, follower onto `gate`, settling sink to `vsink` |
+| `ota_red` | `vdd`, `vss`, `vset`, `we`, `gate`, `bp`, `bn` | reduction amplifier: nmos followers into a pmos input pair, one mirror, lead and lag on `gate`, settling source from `vdd` |
+| `loop_ox` | `vdd`, `vss`, `vset`, `we`, `vc`, `vpre`, `rst`, `rst_n`, `trim_n0` to `trim_n4`, `bp`, `bn`, `vsink` | `integrator_ox` with `ota_ox` on its cascode gate |
 | `loop_red` | `vdd`, `vss`, `vset`, `we`, `vc`, `vpre`, `rst`, `rst_n`, `trim0` to `trim4`, `bp`, `bn` | `integrator_red` with `ota_red` on its cascode gate |
 
 In both loops `vset` is the amplifier's non-inverting input and `we` its inverting input. The oxidation gate rises when the electrode falls below the set point, and the reduction gate falls when the electrode rises above it.
 
 ## Loop amplifier
 
-One input pair cannot serve both set-point ranges at a 3.0 V supply, so there are two amplifiers. `ota_ox` has a pmos pair in its own n-well on its common source, for `vset_ox` from 0.3 V to 0.7 V. `ota_red` has an nmos pair for `vset_red` from 1.5 V to 2.5 V. Both end in the same output stage: a pmos mirror sources current into `gate` and an nmos mirror sinks it.
-
-The output of a plain mirror stage is balanced (zero systematic offset) where its higher-conductance device sees the drain voltage of its diode, a gate-source voltage from a rail. The cascode gate lies between 0.81 V and 1.55 V (oxidation) and 0.81 V and 1.79 V (reduction), see `doc/sizing.md`. The sink mirror (`m5`, `m6a`, `m6b`, 0.9 um or 1.2 um long, which set the gain) therefore has its sources on a floor `fl` held by the diode `mf`, and the output balances where `m6` sees the drain voltage of its diode `m5`, the floor plus a gate-source voltage, near 1.2 V. The pmos source mirror is 30 um long, so it barely moves the balance. The floor and the sink are nmos, so the balance follows the oxidation cascode's gate over the corners and runs against the reduction cascode's (0.2 V higher at slow_cold, where the reduction gate is lower). The reduction amplifier makes up for that with a longer sink and twice the gain.
-
-The gain of each stage is the input pair's gm/Id times the Early voltage of the sink, independent of the current while both stay in weak inversion. The loads and mirrors between the pair and the output are long and narrow (0.6/60 um nmos, 0.4/30 um pmos), which keeps their offset low at a few nA without the gate capacitance of wide weak-inversion devices, whose poles would fall near the loop crossover at 600 nA.
+One input pair cannot serve both set-point ranges at a 3.0 V supply, so there are two amplifiers. `ota_ox` has a pmos pair, for `vset_ox` from 0.3 V to 0.7 V. `ota_red` moves both inputs down by an nmos source follower each into a pmos pair, for `vset_red` from 1.5 V to 2.5 V. In both the pair works into one nmos mirror, `m3` and `m4`, and the output is the drain of `m2` and `m4`. In `ota_red` that node is `gate`, on the cascode gate. In `ota_ox` it is the inner node `o`, and the pmos source follower `mb` moves it up by a source-gate voltage onto `gate`. `mc1`, with its gate on the set point (on the shifted set point `sc` in `ota_red`), sets the drain voltage of `m1`.
 
 | Device | `ota_ox` | `ota_red` |
 |---|---|---|
-| Input pair `m1` (vset), `m2` (we) | sg13_hv_pmos 10/4 um, n-well on `tail` | sg13_hv_nmos 40/2 um |
-| Tail `mt` | sg13_hv_pmos 3/20 um on `bp`, about 6 nA | sg13_hv_nmos 3/10 um on `bn`, about 6 nA |
-| Loads | sg13_hv_nmos 0.6/60 um `m3`, `m4` and their copies `m3x`, `m4x` | sg13_hv_pmos 0.4/30 um `m3`, `m4` |
-| Turn-around and source mirror | sg13_hv_pmos 0.4/30 um `m7`, `m8a`, `m8b`, `m10`, `m11` | sg13_hv_pmos 0.4/30 um `m7`, `m8a`, `m8b` |
-| Sink mirror on the floor | sg13_hv_nmos 40/0.9 um `m5`, `m6a`, `m6b` | sg13_hv_nmos 40/1.2 um |
-| Floor diode `mf` | sg13_hv_nmos 0.5/20 um | sg13_hv_nmos 0.4/20 um |
-| Gate capacitor `cg` | 25 cap_cmim units of 23 x 23 um from `gate` to `x`, about 20 pF | the same |
-| Lead resistor `mr` | sg13_hv_nmos 1/10 um from `x` to `vss` | the same |
-| Lead replica | eight sg13_hv_nmos 1/10 um diodes `mrr0` to `mrr7` fed by sg13_hv_pmos 0.75/20 um `mrs` on `bp` | the same, `mrs` 0.5/20 um |
+| Input followers | none | sg13_hv_nmos 10/10 um `mfs` (vset to `sset`), `mfw` (we to `swe`) on 4/40 um sinks, 0.3/60 um `mfc` (vset to `sc`) on a 1/10 um sink, all on `bn` |
+| Input pair `m1`, `m2` | sg13_hv_pmos 80/0.6 um on `vset` and `we` | sg13_hv_pmos 60/0.8 um on `sset` and `swe` |
+| Tail `mt` | sg13_hv_pmos 5/20 um on `bp` | sg13_hv_pmos 10/20 um on `bp` |
+| Drain of `m1`, `mc1` | sg13_hv_pmos 20/1 um, gate on `vset` | sg13_hv_pmos 40/1 um, gate on `sc` |
+| Mirror `m3`, `m4` | sg13_hv_nmos 12/8 um | the same |
+| Follower `mb` | sg13_hv_pmos 20/1 um from `o` onto `gate`, n-well on its source, fed by 1/20 um `mbs` on `bp` | none |
+| Lead `mr` and gate capacitor `cg` | sg13_hv_nmos 1/10 um from the output to `x`, 25 cap_cmim units of 23 x 23 um from `x` to `vss`, about 20 pF | the same |
+| Lag `mr2` and capacitor `c2` | sg13_hv_nmos 4/10 um from the output to `y`, 4 cap_cmim units of 18 x 18 um from `y` to `vss`, about 2 pF | the same |
+| Gate `r` of `mr` and `mr2` | diode sg13_hv_nmos 16/10 um `mrr` on the output, fed by sg13_hv_pmos 0.5/20 um `mrs` on `bp`; `mrd`, the same as `mrs`, feeds `d1` | the same, `mrr` 20/10 um |
+| Settling path | sg13_hv_pmos 0.3/1 um `md` from `tail` with its gate on `o` into `t`, against 0.5/10 um `msk` on `bn` and the 0.3/40 um diode `msn`; sg13_hv_nmos 2/2 um `mset` from `we` to `vsink` | sg13_hv_pmos 20/1 um `md` from `gate` with its gate on `sc`, the 1/10 um diode `msn` and 16/10 um `msq`, against 0.5/20 um `msk` on `bp` and the 0.3/80 um diode `msp`; sg13_hv_pmos 0.3/4 um `mset` from `vdd` to `we` |
 
-The output branch carries twice the current of each pair device (the mirrors are 1:2), so each amplifier draws about 6 nA in its tail, 3 nA in each inner branch and 6 nA in the output branch.
+The gain of the stage is the pair's gm over the output conductance of `m2`, `m4` and `mrs`, independent of the current while the pair and the mirror stay in weak inversion (R20). The settling path turns `mset` on once the output has moved past the cascode's cut-off, and drives the electrode back toward the set point (R11).
 
-### Lead
+### Lead and lag
 
-The output pole is set by the gate capacitor `cg` and the output resistance. A resistor in series with `cg` puts a zero about six times above that pole, the lead that the loop needs wherever the electrode pole meets the output pole. The resistor (about 140 MOhm to 200 MOhm) is the nmos `mr` at zero drain-source voltage in weak inversion, whose conductance is its forward current over Ut. Its gate comes from eight diode-connected copies that carry the current of `mrs`, so `mr` carries an eighth of it and its resistance follows the bias current as the output resistance does. `x` sits at `vss`, so `mr` needs no level shift. The resistor's thermal noise (about 1.5 uV/sqrt(Hz)) reaches the gate above the zero only.
+The output pole is set by `cg` and the output resistance. The lead resistor `mr` in series with `cg` puts a zero four to five times above that pole. The lag branch, `mr2` in series with `c2`, takes the gain down by about four times between a pole and a zero some 10 and 45 times above the lead's zero, ahead of the pole of the output node's own capacitance. Both resistors are nmos at zero drain-source voltage in weak inversion, whose conductance is their forward current over Ut. Their gate `r` sits one diode `mrr` above the output, so they follow the output's level without a level shift, and their resistance follows the bias current as the output resistance does. `mrd` puts into `d1` the current that `mrs` puts into the output, which keeps the balance.
+
+Below some tens of kHz `r` follows the output through `mrr`, and the 185 fF of gate capacitance of `mr`, `mr2` and `mrr` loads the output. The output node's capacitance Co is therefore about 300 fF up to 10 kHz and falls to 80 fF to 90 fF at 100 kHz.
 
 ### Figures
 
-From `make amplifiers` on commit 3989642 (schematics, each amplifier on its own with `loop_bias`, the gate held by a source behind a 1 MH inductor). The offsets are the input voltage less the set point at which the output current is zero, with the gate at 0.9 V, 1.2 V and 1.5 V (ox) or 0.9 V, 1.3 V and 1.7 V (red). The gain over the span is the gate span over the change of that offset.
+From `make amplifiers` on commit 7de3878 (the schematics of commit e41afbf, each amplifier on its own with `loop_bias` and its output node held by a source behind a 1 MH inductor: `o` in `ota_ox`, brought out as a port in the run's copy of the netlist, with 40 fF on `gate` for the cascode, and `gate` in `ota_red`). The offsets are the input voltage less the set point at which the held node takes no current, with the cascode gate at 0.9 V, 1.2 V and 1.5 V (ox) or 0.9 V, 1.3 V and 1.7 V (red) at set points of 0.5 V and 2.0 V, and at the ends of each set-point window at the middle gate. The gain over the span is the gate span over the change of that offset.
 
-| Channel | Corner | Offset at low gate (mV) | Offset at middle (mV) | Offset at high gate (mV) | Gain over the span | Gm (nS) | Rout (MOhm) | Gm Rout | Lead resistor (MOhm) | Rout over lead | Gain above the zero | Input noise, 1 Hz to 1.25 kHz (uV rms) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ox | typical | 2.38 | -0.60 | -3.49 | 102 | 127 | 803 | 102 | 138 | 5.82 | 17.6 | 50.9 |
-| red | typical | 1.40 | -0.65 | -2.65 | 198 | 174 | 1,140 | 197 | 180 | 6.32 | 31.2 | 32.8 |
-| ox | slow_cold | 4.34 | 1.29 | -1.65 | 100 | 123 | 844 | 104 | 134 | 6.32 | 16.4 | 47.7 |
-| red | slow_cold | 2.46 | 0.33 | -1.72 | 192 | 170 | 1,150 | 195 | 167 | 6.87 | 28.3 | 31.0 |
-| ox | fast_hot | 0.05 | -2.89 | -5.74 | 104 | 129 | 780 | 101 | 145 | 5.37 | 18.8 | 55.5 |
-| red | fast_hot | 0.18 | -1.79 | -3.73 | 205 | 175 | 1,160 | 202 | 198 | 5.83 | 34.6 | 35.2 |
+| Channel | Corner | Offset at low gate (mV) | Offset at middle gate (mV) | Offset at high gate (mV) | Offset at low set point (mV) | Offset at high set point (mV) | Gain over the span | Input noise, 1 Hz to 1.25 kHz (uV rms) |
+|---|---|---|---|---|---|---|---|---|
+| ox | typical | 1.93 | 0.04 | -1.92 | -1.19 | 1.15 | 156 | 27.6 |
+| red | typical | 1.44 | 0.08 | -1.35 | -1.26 | 1.08 | 287 | 38.6 |
+| ox | slow_cold | 3.07 | 1.40 | -0.31 | 0.38 | 2.29 | 177 | 26.9 |
+| red | slow_cold | 1.46 | 0.21 | -1.11 | -0.97 | 1.08 | 311 | 37.2 |
+| ox | fast_hot | 0.05 | -2.11 | -5.15 | -3.70 | -0.73 | 115 | 28.7 |
+| red | fast_hot | 1.35 | -0.13 | -1.70 | -1.65 | 1.03 | 262 | 40.8 |
 
-| Corner | Supply of `loop_bias` and both amplifiers (nA) | Gate capacitor (pF) |
-|---|---|---|
-| typical | 42.7 | 19.93 |
-| slow_cold | 37.4 | 21.91 |
-| fast_hot | 49.0 | 17.95 |
+Gm is the output current per input volt into the held output at 0.01 Hz, Rout the output resistance at DC, and the lead and lag are 1/gds of `mr` and `mr2` at the operating point of the middle gate. Co is from an AC run with the inputs held: the held node's susceptance less that of the lead and lag branches, over 2 pi f. The poles and zeros are those of Rout in parallel with the lead and `cg`, the lag and `c2`, and Co at 10 kHz; in `ota_red` the cascode's gate adds to Co in the loop. The gain above the zero is Gm times Rout in parallel with the lead, and above the lag Gm times Rout, the lead and the lag in parallel.
 
-The input noise is two to three times that of the candidates of `doc/sizing.md` (23 uV and 18.5 uV), because the long narrow loads and mirrors have a small area and their flicker noise reaches the input at the ratio of their gm to the pair's. The amplifiers were sized for offset and for poles above the loop crossover at a few nA, and not for noise.
+| Channel | Corner | Gm (nS) | Rout (MOhm) | Gm Rout | Lead (MOhm) | Lag (MOhm) | Co at 1, 10, 100 kHz (fF) | Output pole (Hz) | Zero (Hz) | Lag pole (Hz) | Lag zero (Hz) | Co pole (Hz) | Gain above the zero | Gain above the lag |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ox | typical | 124 | 1270 | 158 | 411 | 92.8 | 295 / 270 / 88 | 4.46 | 19.4 | 198 | 877 | 8.95e+03 | 38.6 | 8.9 |
+| red | typical | 196 | 1482 | 291 | 477 | 114 | 339 / 307 / 84 | 3.82 | 16.8 | 167 | 712 | 6.53e+03 | 70.7 | 17.0 |
+| ox | slow_cold | 119 | 1491 | 178 | 406 | 86.9 | 300 / 277 / 92 | 3.58 | 17.9 | 180 | 852 | 9.1e+03 | 38.1 | 8.2 |
+| red | slow_cold | 187 | 1688 | 316 | 454 | 106 | 335 / 308 / 88 | 3.17 | 16 | 157 | 697 | 6.86e+03 | 67.0 | 15.3 |
+| ox | fast_hot | 127 | 1054 | 134 | 426 | 102 | 291 / 261 / 84 | 5.66 | 20.8 | 218 | 890 | 8.71e+03 | 38.6 | 9.7 |
+| red | fast_hot | 203 | 1310 | 265 | 510 | 126 | 346 / 305 / 79 | 4.59 | 17.4 | 177 | 717 | 6.12e+03 | 74.4 | 19.0 |
+
+| Corner | Supply of `loop_bias` and both amplifiers (nA) | cg (pF) | c2 (pF) | Follower gm (nS) | Follower's own load (fF) | Follower pole on 40 fF (kHz) |
+|---|---|---|---|---|---|---|
+| typical | 45.8 | 19.93 | 1.96 | 46.4 | 39.7 | 92.7 |
+| slow_cold | 40.2 | 21.91 | 2.15 | 47.7 | 38.7 | 96.5 |
+| fast_hot | 52.8 | 17.95 | 1.76 | 43.8 | 41.4 | 85.7 |
+
+The follower's own load is the capacitance on `gate` with `o` held, from an AC run at 10 kHz less the 40 fF; most of it is `mb`'s gate capacitance, which is bootstrapped from `o`'s side. The gain over the span is 115 to 177 (ox) and 262 to 311 (red), and the systematic offset stays within 5.2 mV over the gate range and both set-point windows (ox at fast_hot and a 1.5 V gate). The run takes 1.6 minutes.
 
 ## Loop reference
 
@@ -73,19 +83,40 @@ The loops and the reference are a high-gain network at nanoamperes, and ngspice'
 
 ## Weak OTA
 
-The gain of a stage in weak inversion does not depend on its current (R20), so the planted fault must move the amplifier out of the region it was designed for. In these amplifiers a wider tail raises every branch current, the long loads leave weak inversion and the floor rises, so the output stage loses its range at the bottom of the gate span before the pair's gm/Id falls. The gain over the oxidation span (0.9 V to 1.5 V) with the tail widened, from the same run:
+The gain of a stage in weak inversion does not depend on its current (R20), and a wider tail raises the pair's gm and the output conductance together. The `weak_ota` fault therefore shortens the mirror that sets the output conductance: `ota_ox`'s `m3` and `m4` at 0.45 um instead of 8 um. Beside it, the tail widened 30 and 100 times (5/20 um to 150/20 um and 500/20 um), from the same run (`make amplifiers`, commit 7de3878), at the gate levels and set points of the figures above:
 
-| Corner | x1 | x3 | x10 | x30 |
-|---|---|---|---|---|
-| typical | 102 | 95 | 39 | no balance |
-| slow_cold | 100 | 91 | 13 | no balance |
-| fast_hot | 104 | 97 | 64 | no balance |
+| Corner | Variant | Offset at 0.9 V gate (mV) | Offset at 1.2 V (mV) | Offset at 1.5 V (mV) | Offset at set point 0.3 V (mV) | Offset at 0.7 V (mV) | Gain over the span | Gm Rout | Supply (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | design | 1.93 | 0.04 | -1.92 | -1.19 | 1.15 | 156 | 158 | 45.8 |
+| typical | mirror 0.45 um | -2.46 | -11.65 | -21.00 | -12.83 | -10.61 | 32 | 30 | 45.8 |
+| typical | tail x30 | 2.73 | 0.85 | -1.05 | -0.30 | 1.88 | 159 | 160 | 299 |
+| typical | tail x100 | 3.06 | 1.17 | -0.72 | 0.05 | 2.17 | 159 | 160 | 912 |
+| slow_cold | design | 3.07 | 1.40 | -0.31 | 0.38 | 2.29 | 177 | 178 | 40.2 |
+| slow_cold | mirror 0.45 um | 4.75 | -4.56 | -13.95 | -5.54 | -3.70 | 32 | 31 | 40.2 |
+| slow_cold | tail x30 | 3.72 | 2.02 | 0.33 | 1.07 | 2.85 | 177 | 179 | 258 |
+| slow_cold | tail x100 | 4.00 | 2.27 | 0.59 | 1.35 | 3.08 | 176 | 178 | 786 |
+| fast_hot | design | 0.05 | -2.11 | -5.15 | -3.70 | -0.73 | 115 | 134 | 52.8 |
+| fast_hot | mirror 0.45 um | -11.27 | -20.31 | -30.51 | -21.83 | -19.01 | 31 | 29 | 52.8 |
+| fast_hot | tail x30 | 1.13 | -0.97 | -3.28 | -2.39 | 0.29 | 136 | 141 | 349 |
+| fast_hot | tail x100 | 1.54 | -0.55 | -2.79 | -1.93 | 0.68 | 139 | 142 | 1.06e+03 |
 
-With the tail 30 times wider (3/20 um to 90/20 um, 180 nA) the output has no balance point over the span, so the loop cannot hold the electrode within 10 mV at any current that needs a gate below about 1.2 V. The `weak_ota` patch (`tests/faults/weak_ota.patch`) draws the tail as 119 units of 0.75/20 um instead of 4, 89.25/20 um, in the schematic and the layout, and the `hold` row must fail on it. The layout keeps the tail in one array with `mrs`, which stays one unit.
+The short mirror cuts the gain to 29 to 32 at every corner and moves the offset to -14 mV to -31 mV at a 1.5 V gate, where the oxidation loop runs at its highest currents, so the `hold` row must fail on it. The tail 30 or 100 times wider draws 0.2 uA to 1 uA more, keeps the gain over the span at 136 to 177 and moves the offsets up by 0.6 mV to 2.4 mV: the pair and the mirror stay in weak inversion, and the gain with them.
 
 ## Stability
 
-The hand model of `doc/sizing.md` (`analysis/sizing/loop.tcl`), given this amplifier's gm, output resistance, lead resistor and gate capacitor from the run above and the cascode of the sizing table at 20 nA, gives 44.1 degrees at 24.4 Hz for the oxidation loop at 20 nA on 100 nF and 100 Ohm at typical (`make amplifiers`, commit 3989642).
+The hand model of `doc/sizing.md` (`make loopmodel`, section Loop stability there) takes the figures above and the cascode's gm, G and Cgg at each current. It agrees with the `stability` bench on the schematics (`signoff sim signoff/frontend.toml stability --schematic --corner CORNER --at cdl=CDL --at rs=RS`, commit e41afbf) within 2 degrees and 8 % in the crossing:
+
+| Channel | Corner | Cdl, Rs | Current | Model margin (deg) | Model crossing (Hz) | Bench margin (deg) | Bench crossing (Hz) |
+|---|---|---|---|---|---|---|---|
+| ox | typical | 100 nF, 1 kOhm | 2 nA | 51.2 | 7.60 | 51.2 | 7.61 |
+| red | typical | 100 nF, 1 kOhm | 2 nA | 49.6 | 9.17 | 49.5 | 9.14 |
+| ox | typical | 100 nF, 1 kOhm | 600 nA | 62.4 | 180 | 63.4 | 176 |
+| red | typical | 100 nF, 1 kOhm | 600 nA | 58.3 | 181 | 56.3 | 184 |
+| ox | typical | 1 nF, 100 Ohm | 6 nA | 50.2 | 419 | 49.7 | 418 |
+| red | typical | 1 nF, 100 Ohm | 600 nA | 48.0 | 4610 | 46.1 | 4307 |
+| red | fast_hot | 1 nF, 100 Ohm | 600 nA | 45.8 | 4607 | 44.6 | 4257 |
+
+The bench's least margins there are 50.4 degrees (ox, 3.1 nA) and 49.5 degrees (red, 2 nA) on 100 nF and 1 kOhm at typical, 49.6 and 46.1 degrees on 1 nF and 100 Ohm at typical, and 50.5 and 44.6 degrees on 1 nF and 100 Ohm at fast_hot, where the reduction loop misses the 45 degrees at 600 nA. The run on 100 nF and 1 kOhm printed all its figures but is voided by two ngspice division errors in the reduction loop at 20 pA and 60 pA, where the current injection's `i(vinj_red)` reaches exactly 1 at the lowest frequencies; its figures above are read from its log. At 600 nA on 1 nF the model is 1 to 2 degrees optimistic, because it takes Co at 10 kHz for a crossing near 4.3 kHz, where Co is larger (the model gives 44.9 degrees at fast_hot with Co halfway to its 1 kHz value), and it leaves out the amplifiers' inner poles.
 
 ## Benches
 
@@ -99,4 +130,4 @@ The loop benches are xschem testbenches (`xschem/tb_stability.sch`, `tb_hold.sch
 | `noise` (stretch) | at most 5 pA | 1.04, 1.09 and 0.96 pA at 20 pA | the same |
 | `loops` | at most 65 nA | no operating point at zero current (R11); 42.7, 37.3 and 49.1 nA with 20 pA | `signoff sim --schematic`, commit 0185a58 |
 
-The noise check of `doc/noise_check.md` compares the noise row with a transient-noise run. The oxidation phase margin at 20 nA on 100 nF and 100 Ohm, 44.1 degrees by hand (section Stability), compares with the `stability` bench's 44.1 degrees for the oxidation loop on 100 nF and 1 kOhm at its least-margin current of 14.6 nA (schematic, commit 0185a58); the series resistance below 1 kOhm barely moves the margin there, since its zero lies above 1.6 kHz.
+The figures of this table are those of the first amplifiers, before commit ab34c3b; section Stability gives the second-pass amplifiers' stability runs. The noise check of `doc/noise_check.md` compares the noise row with a transient-noise run.

@@ -1,6 +1,6 @@
 # Sizing from the operating point
 
-The loop devices are sized from single-device and small-circuit runs of the kit's models (sg13_hv_nmos and sg13_hv_pmos, PSP 103.6) at typical (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C), and from a two-pole loop model in Tcl. The decks are in `analysis/sizing`, and `make sizing` runs them all and prints every table of this page into `build/sizing/tables.md`. Every figure below is from `make sizing` on commit 0fb0485. Mismatch samples use the kit's `mos_tt_mismatch` section, which draws `delvto` and `factuo` of each device with a sigma of 7 mV um (nmos) or 4.5 mV um (pmos) over the square root of its area, with `.option seed=N` for N from 1 to 40 as the sign-off sets it. Seed 0 in the tables is the same deck on `mos_tt`.
+The loop devices are sized from single-device and small-circuit runs of the kit's models (sg13_hv_nmos and sg13_hv_pmos, PSP 103.6) at typical (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C), and from a loop model in Tcl. The decks are in `analysis/sizing`, and `make sizing` runs them all and prints every table of this page into `build/sizing/tables.md`. Every figure below is from `make sizing` on commit 0fb0485, except those of section Second-pass amplifiers, which name their run. Mismatch samples use the kit's `mos_tt_mismatch` section, which draws `delvto` and `factuo` of each device with a sigma of 7 mV um (nmos) or 4.5 mV um (pmos) over the square root of its area, with `.option seed=N` for N from 1 to 40 as the sign-off sets it. Seed 0 in the tables is the same deck on `mos_tt`.
 
 | Deck | Contents |
 |---|---|
@@ -176,7 +176,11 @@ The first column is the plan's formula with A = A0 / 5, vn at 1 kHz, B = 1.25 kH
 
 ## Loop stability
 
-The loop model is the plan's: the OTA output drives the cascode gate through rout = A0 / gm, loaded by the 20 pF filter in series with the lead resistor and by the cascode's own gate capacitance (Cgg from the sweep at each current). The cascode follows onto the electrode with gain G and a pole at (gm + gmb + gds) / (2 pi Cdl (1 + (gm + gmb + gds) Rs)), and Rs adds a zero at 1 / (2 pi Rs Cdl). The lead resistor is rout / (k - 1), which puts the zero k times above the output pole. The margin is the least over every unity crossing, at 20 pA, at 600 nA, at the current where the electrode pole meets the output pole for each Cdl and Rs, and at 19 currents spaced evenly in log between 20 pA and 600 nA. Each cell gives the worst margin in degrees and where it falls (current, Cdl, Rs).
+The loop model (`analysis/sizing/loop.tcl`) takes the amplifier's output node as its output resistance Rout in parallel with the node's own capacitance Co and with each branch of a resistor in series with a capacitor: the lead (`mr` and `cg`) and, in the second-pass amplifiers, the lag (`mr2` and `c2`). It finds the zeros and poles of that impedance exactly; they are real and interlaced, as in any RC impedance. Where the amplifier drives the cascode gate directly, the cascode's Cgg joins Co. Where a follower drives it (`mb` in `ota_ox`), the follower adds a pole at gm_mb / (2 pi (Cown + Cgg)), Cown its own load. The cascode follows onto the electrode with gain G = gm / (gm + gmb + gds) (gm / (gm + gds) for the pmos on its own n-well) and a pole at (gm + gmb + gds) / (2 pi Cdl (1 + (gm + gmb + gds) Rs)), and Rs adds a zero at 1 / (2 pi Rs Cdl). The loop's DC gain is Gm Rout G, and its gm, G and Cgg come from the cascode sweeps above at each current. The margin is the least over every unity crossing.
+
+### Candidate OTAs
+
+For the candidates the output node carries the lead only, rout = A0 / gm and Co = Cgg, and the lead resistor is rout / (k - 1), which puts the zero k times above the output pole. The margin is taken at 20 pA, at 600 nA, at the current where the electrode pole meets the output pole for each Cdl and Rs, and at 19 currents spaced evenly in log between 20 pA and 600 nA. Each cell gives the worst margin in degrees and where it falls (current, Cdl, Rs). `make sizing` on commit 7de3878, with the model of the second-pass amplifiers, gives the same tables.
 
 | Channel | Corner | OTA | gm (nS) | A0 | No lead | Zero at 10x | Zero at 5x | Zero at 3x |
 |---|---|---|---|---|---|---|---|---|
@@ -217,6 +221,21 @@ The oxidation loop at typical with the chosen filter, at the three named current
 | 1e-06 | 10000 | 6e-07 | 0.788 | 90.9 | 155.1 | 1.34e+04 |
 
 The meeting current lies inside the range only for 1 nF (2.35 nA). On 100 nF the electrode pole reaches only 8.3 Hz at 600 nA, below the 13.2 Hz output pole, and on 1 uF it stays below 1 Hz. The 120 MOhm lead resistor is far beyond an rppd resistor, as the plan expects, and must be made another way.
+
+### Second-pass amplifiers
+
+`make loopmodel` (`analysis/loops/loopmodel.tcl`) runs the model on the figures that `make amplifiers` writes (`build/amplifiers/figures.txt`, see `doc/loops.md`): Gm, Rout, the lead and lag resistors, `cg`, `c2`, Co at 10 kHz, and `mb`'s gm and own load. It sweeps each channel at each corner over Cdl from 1 nF to 1 uF and Rs from 100 Ohm to 10 kOhm, and the current from 20 pA to 600 nA, each every third of a decade (10, 7 and 15 values), and over the bench's grid (Cdl 1 nF, 100 nF and 1 uF, Rs 100 Ohm, 1 kOhm and 10 kOhm, and the bench's ten currents 20 pA, 60 pA, 200 pA to 600 nA). From `make amplifiers` and `make loopmodel` on commit 7de3878:
+
+| Channel | Corner | Dense worst (deg) | Dense at | Dense crossing (Hz) | Bench grid worst (deg) | Bench grid at | Bench grid crossing (Hz) |
+|---|---|---|---|---|---|---|---|
+| ox | typical | 50.2 | 9.28e-08 A, 1e-08 F, 100 Ohm | 373 | 50.2 | 6e-09 A, 1e-09 F, 100 Ohm | 419 |
+| red | typical | 47.7 | 2e-08 A, 4.64e-09 F, 100 Ohm | 340 | 48.0 | 6e-07 A, 1e-09 F, 100 Ohm | 4.61e+03 |
+| ox | slow_cold | 47.0 | 9.28e-11 A, 4.64e-09 F, 100 Ohm | 8.21 | 47.0 | 2e-11 A, 1e-09 F, 100 Ohm | 8.21 |
+| red | slow_cold | 46.4 | 9.28e-09 A, 4.64e-07 F, 100 Ohm | 8.26 | 46.5 | 2e-08 A, 1e-06 F, 100 Ohm | 7.35 |
+| ox | fast_hot | 51.6 | 4.31e-08 A, 4.64e-09 F, 100 Ohm | 432 | 51.6 | 6e-09 A, 1e-09 F, 100 Ohm | 409 |
+| red | fast_hot | 45.8 | 6e-07 A, 1e-09 F, 100 Ohm | 4.61e+03 | 45.8 | 6e-07 A, 1e-09 F, 100 Ohm | 4.61e+03 |
+
+The least margin falls where the electrode pole, which rises with the current over Cdl, meets the output network's poles, along a line of nearly equal margin across the grid, and always at 100 Ohm. The dense sweep finds no valley that the bench's grid misses: its worst lies within 0.3 degrees of the grid's at every channel and corner. The reduction loop at fast_hot has its least margin at the grid's corner of 600 nA, 1 nF and 100 Ohm, where the crossing near 4.6 kHz meets the pole of Co; there the model is 1 to 2 degrees optimistic against the bench (`doc/loops.md`, section Stability), which reads 44.6 degrees. `make loopmodel` takes 30 s, nearly all of it in the Tcl sweeps.
 
 ## Settling path
 
@@ -278,7 +297,7 @@ An OTA's gain in weak inversion does not depend on its tail current (R20), so th
 | red | slow_cold | 63 | 34 | 131 | 132 | 132 | 123 | 102 | 1 | 1.3e+03 | 1.8e+03 |
 | red | fast_hot | 77 | 42 | 123 | 127 | 128 | 122 | 101 | 7 | 1.3e+03 | 2.2e+03 |
 
-The oxidation OTA's gain falls with the pmos pair's gm/Id. A tail 26 to 35 times wider (0.7 uA to 0.9 uA) cuts its gain below what the row needs with the worst offset, but the corner row fails only below A0 of 25 to 30, which takes a tail 390 to 490 times wider (10 uA to 12 uA). A tail 1000 times wider (25 uA) gives A0 of 18 to 20 at every corner, a systematic error of 14 mV to 15 mV, and is the size for the `weak_ota` patch. The reduction OTA's 40/1 um pair stays near weak inversion and keeps a gain above 100 up to a tail 1000 times wider, and its gain collapses only when the tail leaves saturation (near 10,000 times). These figures are for the input-stage candidates, and the analysis must be repeated on the OTA with its output branch.
+The oxidation OTA's gain falls with the pmos pair's gm/Id. A tail 26 to 35 times wider (0.7 uA to 0.9 uA) cuts its gain below what the row needs with the worst offset, but the corner row fails only below A0 of 25 to 30, which takes a tail 390 to 490 times wider (10 uA to 12 uA). A tail 1000 times wider (25 uA) gives A0 of 18 to 20 at every corner, a systematic error of 14 mV to 15 mV. The reduction OTA's 40/1 um pair stays near weak inversion and keeps a gain above 100 up to a tail 1000 times wider, and its gain collapses only when the tail leaves saturation (near 10,000 times). These figures are for the input-stage candidates; `doc/loops.md` repeats the analysis on the second-pass amplifiers, whose fault is a short mirror.
 
 ## Runs
 
