@@ -37,7 +37,8 @@ vplate2 plate2 0 dc 0 ac 1
 option numdgt=9
 
 * o_ox for each level of gate_ox: o sits a source-gate voltage of mb below the gate;
-* shell variables, since destroy takes the vectors with their plot
+* shell variables, since destroy takes the vectors with their plot; the sweep starts at
+* 0.3 V because at slow_cold no operating point converges at 0.1 V
 dc vhold_ox 0.3 1.6 0.002
 meas dc hold when v(gate_ox)=0.9
 set o_0.9 = "$&hold"
