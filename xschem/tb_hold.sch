@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {electrode deviation of both loops with reset closed and over one conversion with reset open} -800 -600 0 0 0.4 0.4 {}
+T {electrode deviation of both loops at both ends of the set-point windows, with reset closed and over one conversion with reset open} -800 -600 0 0 0.4 0.4 {}
 C {vsource.sym} -800 400 0 0 {name=vdd value="\{vdd\}"}
 C {lab_pin.sym} -800 370 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -800 430 0 1 {name=l2 sig_type=std_logic lab=0}
@@ -119,54 +119,71 @@ C {lab_pin.sym} 420 190 0 0 {name=l83 sig_type=std_logic lab=bn}
 C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param vdd=3.3
 .param iin=20p
 
-* the loops are fragile at nA: tight tolerances, a start near the expected point with no
-* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, and up to
-* 1000 Newton iterations before gmin stepping, without which hold fails at fast_hot and 20 pA
+* up to 1000 Newton iterations on the last step of gmin stepping, which the loops need at
+* zero electrode current
 .options gmin=1e-15 abstol=1e-16 itl1=1000 method=gear
-.nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
-.nodeset v(xox.gate)=0.94 v(xred.gate)=1.63
 
 .control
 * a failed operating point fails the run: the transient fallback, whose 10 us leaves the
 * double layers unsettled, is off
 optran 1 1 1 0 1u 0
 
-* reset closed
-op
-let closed_ox = 1e3*(v(we_ox) - v(vset_ox))
-let closed_red = 1e3*(v(we_red) - v(vset_red))
-let gate_ox = v(xox.gate)
-let gate_red = v(xred.gate)
-set closed = $curplot
+setplot new
+set results = $curplot
+let deviation = 0
 
-* reset open for one conversion at this current, 200 fF over 1 V and at most 750 us;
-* abstol goes back to the usual 1e-12, with which a 10 us run takes seconds, not a minute
+* one conversion at this current, 200 fF over 1 V and at most 750 us
 let current = @iox[dc]
 let window = min(200e-15/current, 750e-6)
 let step = window/1000
-option abstol=1e-12
-tran $&step $&window
-let open_ox = vecmax(abs(1e3*(v(we_ox) - v(vset_ox))))
-let open_red = vecmax(abs(1e3*(v(we_red) - v(vset_red))))
-let last = length(time) - 1
-let swing_ox = 1e3*(v(vc_ox)[0] - v(vc_ox)[last])
-let swing_red = 1e3*(v(vc_red)[last] - v(vc_red)[0])
-
-let figure = \{$closed\}.closed_ox
-echo closed_ox_mv = $&figure
-let figure = \{$closed\}.closed_red
-echo closed_red_mv = $&figure
-echo open_ox_mv = $&open_ox
-echo open_red_mv = $&open_red
-echo swing_ox_mv = $&swing_ox
-echo swing_red_mv = $&swing_red
-let figure = \{$closed\}.gate_ox
-echo gate_ox_v = $&figure
-let figure = \{$closed\}.gate_red
-echo gate_red_v = $&figure
-let figure = 1e6*\{$closed\}.window
+let figure = 1e6*window
 echo window_us = $&figure
-let deviation = max(max(abs(\{$closed\}.closed_ox), abs(\{$closed\}.closed_red)), max(open_ox, open_red))
+
+* both ends of the set-point windows, both channels together
+foreach side low high
+  strcmp other $side low
+  if $other = 0
+    alter vset_ox dc = 0.3
+    alter vset_red dc = 1.5
+  else
+    alter vset_ox dc = 0.7
+    alter vset_red dc = 2.5
+  end
+
+  * reset closed
+  option abstol=1e-16
+  op
+  let closed_ox = 1e3*(v(we_ox) - v(vset_ox))
+  let closed_red = 1e3*(v(we_red) - v(vset_red))
+  let gate_ox = v(xox.gate)
+  let gate_red = v(xred.gate)
+  echo closed_ox_\{$side\}_mv = $&closed_ox
+  echo closed_red_\{$side\}_mv = $&closed_red
+  echo gate_ox_\{$side\}_v = $&gate_ox
+  echo gate_red_\{$side\}_v = $&gate_red
+  let worst = max(abs(closed_ox), abs(closed_red))
+  set here = $curplot
+  setplot $results
+  let deviation = max(deviation, \{$here\}.worst)
+
+  * reset open; abstol goes back to the usual 1e-12, with which a 10 us run takes seconds,
+  * not a minute
+  option abstol=1e-12
+  tran $&step $&window
+  let open_ox = vecmax(abs(1e3*(v(we_ox) - v(vset_ox))))
+  let open_red = vecmax(abs(1e3*(v(we_red) - v(vset_red))))
+  let last = length(time) - 1
+  let swing_ox = 1e3*(v(vc_ox)[0] - v(vc_ox)[last])
+  let swing_red = 1e3*(v(vc_red)[last] - v(vc_red)[0])
+  echo open_ox_\{$side\}_mv = $&open_ox
+  echo open_red_\{$side\}_mv = $&open_red
+  echo swing_ox_\{$side\}_mv = $&swing_ox
+  echo swing_red_\{$side\}_mv = $&swing_red
+  let worst = max(open_ox, open_red)
+  set here = $curplot
+  setplot $results
+  let deviation = max(deviation, \{$here\}.worst)
+end
 echo deviation_mv = $&deviation
 .endc
 .end

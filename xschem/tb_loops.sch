@@ -119,12 +119,9 @@ C {lab_pin.sym} 420 190 0 0 {name=l83 sig_type=std_logic lab=bn}
 C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param vdd=3.3
 .param iin=0
 
-* the loops are fragile at nA: tight tolerances, a start near the expected point with no
-* nodeset on bp and bn, which at fast_hot keeps 20 pA to 200 pA from converging, and up to
-* 1000 Newton iterations before gmin stepping, without which hold fails at fast_hot and 20 pA
+* up to 1000 Newton iterations on the last step of gmin stepping, which the loops need at
+* zero electrode current
 .options gmin=1e-15 abstol=1e-16 itl1=1000
-.nodeset v(we_ox)=0.5 v(dl_ox)=0.5 v(we_red)=2.0 v(dl_red)=2.0
-.nodeset v(xox.gate)=0.94 v(xred.gate)=1.63
 
 .control
 * a failed operating point fails the run: the transient fallback, whose 10 us leaves the
