@@ -69,7 +69,7 @@ The start-up sinks current from `bp` through `ms` while the node `x` is high. `x
 
 ## Operating point
 
-The loops and the reference are a high-gain network at nanoamperes, and ngspice's operating point is fragile on them. The benches set `.options gmin=1e-15 abstol=1e-16` and a `.nodeset` of `bp` (`vdd` less 0.63 V), `bn` (0.47 V), the electrodes at their set points and the cascode gates near their expected levels, and a run that steps its current starts each operating point from the previous one. A run that does not converge fails its row.
+The loops and the reference are a high-gain network at nanoamperes. The benches set `.options gmin=1e-15 abstol=1e-16 itl1=1000` and no `.nodeset`: ngspice finds each operating point by gmin and source stepping, its transient fallback is off, and a run without an operating point fails its row. With the settling path (`signoff sim --schematic`, commit ddce7ba) the oxidation loop's operating point is found or not with femtoampere changes wherever its settling device conducts: `loops` at slow_cold and the settling state of `stability` at typical on 100 Ohm and at slow_cold on 10 kOhm find none. At zero electrode current the settling node `t` of `ota_ox` balances `md` against `msk` at about 0.5 nA to within femtoamperes (6e-11 S at slow_cold, against 2e-8 S at 20 pA); with the settling device carrying 1 uA, `md` takes 7.2 nA of the 8.7 nA tail and leaves the input pair 0.74 nA each.
 
 ## Weak OTA
 
@@ -89,7 +89,7 @@ The hand model of `doc/sizing.md` (`analysis/sizing/loop.tcl`), given this ampli
 
 ## Benches
 
-The loop benches are xschem testbenches (`xschem/tb_stability.sch`, `tb_hold.sch`, `tb_noise.sch`, `tb_loops.sch`) on the Randles load with the reference electrode at 0.1 V, set points 0.5 V and 2.0 V and trim code 15. `stability` breaks each loop at the cascode gate with Middlebrook's double injection, `hold` takes the electrode deviation with reset closed and over one conversion with reset open, `noise` takes the measured current's noise through the closed reset switch with the series resistor noiseless, and `loops` the supply current at zero electrode current.
+The loop benches are xschem testbenches (`xschem/tb_stability.sch`, `tb_hold.sch`, `tb_noise.sch`, `tb_loops.sch`, `tb_settle.sch`) on the Randles load with the reference electrode at 0.1 V, set points 0.5 V and 2.0 V and trim code 15. `stability` breaks each loop at the cascode gate with Middlebrook's double injection, and in the settling state, with the settling device carrying 1 uA of the wrong sign and the cascode off, between the electrode and the Randles load; `hold` takes the electrode deviation at both ends of the set-point windows with reset closed and over one conversion with reset open; `noise` takes the measured current's noise through the closed reset switch with the series resistor noiseless; `loops` the supply current at zero electrode current; and `settle` the time to within 10 mV of the set points after 100 mV of charge on the wrong side, set-point steps of 100 mV both ways and a step of the Faradaic current from 20 nA to 20 pA.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|

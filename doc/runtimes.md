@@ -68,14 +68,17 @@ With the options lines of commit c75caaf (`integrate` and `reset` at 1 pA, `trim
 
 ## Loop benches
 
-The loop benches were timed by `signoff sim signoff/frontend.toml BENCH --schematic -j 3` on three cores at commit 0185a58, on the schematics. Each time is the sum of the runs' elapsed times.
+The loop benches were timed by `signoff sim signoff/frontend.toml BENCH --schematic --corner typical -j 3` on three cores at commit ddce7ba, on the schematics, while other jobs shared the machine. Each time is the sum of the runs' elapsed times, each from its deck's writing to the end of its log; each ngspice run uses one thread.
 
-| Bench | Runs | Summed (s) | Longest run (s) |
+| Bench | Runs at typical | Summed (s) | Longest run (s) |
 |---|---|---|---|
-| `stability` | 27 | 336 | 16.4 |
-| `hold` | 18 | 51 | 4.6 |
-| `hold_mc` | 80 | 198 | 4.4 |
-| `noise` | 3 | 12 | 4.3 |
-| `loops` | 3 | 6 | 2.4 |
+| `stability` | 9 grid points, 2 settling state | 178.7 | 21.2 |
+| `hold` | 6 | 27.7 | 6.2 |
+| `hold_mc` | 80 | 326.5 | 7.7 |
+| `settle` | 4 | 13.4 | 4.5 |
+| `noise` | 1 | 6.8 | 6.8 |
+| `loops` | 1 | 1.9 | 1.9 |
+
+The loop runs of a whole sign-off, 33 of `stability`, 18 of `hold` and 80 of `hold_mc`, 12 of `settle` and 3 each of `noise` and `loops`, summed 983 s (16.4 core-minutes) with the same command at each corner at commit ddce7ba (`hold` at slow_cold and fast_hot with `--samples 0`), inside the 20 core-minutes of the loop benches, so no bench was cut. A `stability` grid point took 13 to 25 s, two `ac` runs, each from its own operating point, at each of up to 12 currents, and a settling-state run 2.5 to 5.1 s.
 
 A whole `signoff run signoff/frontend.toml` on the extracted cells at commit 270c0f5 (all twelve cells, the seven benches and three planted faults) took 224 s of wall time and 1,695 core-seconds on 8 cores. ngspice takes its thread count from `num_threads` and not from `OMP_NUM_THREADS`, and ran a second busy thread beside each run before, so from that commit the sign-off sets `set num_threads=1` in its `[spice]` section. `make trnoise` (outside CI) took 1,009 s on one core at commit ab7bf79, and `make amplifiers` 79 s of wall time at commit 3989642.
