@@ -155,8 +155,8 @@ C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param 
 .param settling=0
 
 * settling state: a Faradaic current of the wrong sign that fades beyond the set-point
-* windows, as a real electrode's does; an ideal source also solves with the electrodes
-* held at 10 V and -0.8 V by junctions
+* windows, as a real electrode's does; with an ideal source the loops also solve with the
+* electrodes at 10 V and -0.8 V and both output devices off
 bset_ox ref dl_ox i=\{settling\}*0.5*(1 - tanh((v(dl_ox) - 1)/0.05))
 bset_red dl_red ref i=\{settling\}*0.5*(1 + tanh((v(dl_red) - 1)/0.05))
 .csparam settling = \{settling\}
