@@ -127,7 +127,7 @@ C {code_shown.sym} -800 -500 0 0 {name=control only_toplevel=true value=".param 
 
 * up to 1000 Newton iterations on the last step of gmin stepping, which the loops need at
 * zero electrode current
-.options gmin=1e-15 abstol=1e-16 itl1=1000
+.options gmin=1e-15 abstol=1e-15 itl1=1000
 
 .control
 * a failed operating point fails the run: the transient fallback, whose 10 us leaves the

@@ -163,7 +163,7 @@ bset_red dl_red ref i=\{settling\}*0.5*(1 + tanh((v(dl_red) - 1)/0.05))
 
 * up to 1000 Newton iterations on the last step of gmin stepping, which the loops need at
 * zero electrode current
-.options gmin=1e-15 abstol=1e-16 itl1=1000
+.options gmin=1e-15 abstol=1e-15 itl1=1000
 
 .control
 * a failed operating point fails the run: the transient fallback, whose 10 us leaves the
