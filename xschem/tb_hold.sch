@@ -151,7 +151,7 @@ foreach side low high
   end
 
   * reset closed
-  option abstol=1e-16
+  option abstol=1e-15
   op
   let closed_ox = 1e3*(v(we_ox) - v(vset_ox))
   let closed_red = 1e3*(v(we_red) - v(vset_red))

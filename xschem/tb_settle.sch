@@ -83,10 +83,10 @@ C {lab_pin.sym} -800 880 0 1 {name=l50 sig_type=std_logic lab=dl_red}
 C {vsource.sym} -680 850 0 0 {name=vsink_ox value="0"}
 C {lab_pin.sym} -680 820 0 1 {name=l100 sig_type=std_logic lab=sink_ox}
 C {lab_pin.sym} -680 880 0 1 {name=l101 sig_type=std_logic lab=vpre_red}
-C {isource.sym} -560 850 0 0 {name=ikick_ox value="pwl(0 0 10n \{kick\} 9.99u \{kick\} 10u 0)"}
+C {isource.sym} -560 850 0 0 {name=ikick_ox value="pwl(0 0 1u \{kick\} 9u \{kick\} 10u 0)"}
 C {lab_pin.sym} -560 820 0 1 {name=l102 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -560 880 0 1 {name=l103 sig_type=std_logic lab=dl_ox}
-C {isource.sym} -440 850 0 0 {name=ikick_red value="pwl(0 0 10n \{kick\} 9.99u \{kick\} 10u 0)"}
+C {isource.sym} -440 850 0 0 {name=ikick_red value="pwl(0 0 1u \{kick\} 9u \{kick\} 10u 0)"}
 C {lab_pin.sym} -440 820 0 1 {name=l104 sig_type=std_logic lab=dl_red}
 C {lab_pin.sym} -440 880 0 1 {name=l105 sig_type=std_logic lab=ref}
 C {loop_bias.sym} 0 -300 0 0 {name=xbias}

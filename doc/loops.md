@@ -20,15 +20,15 @@ One input pair cannot serve both set-point ranges at a 3.0 V supply, so there ar
 
 | Device | `ota_ox` | `ota_red` |
 |---|---|---|
-| Input followers | none | sg13_hv_nmos 10/10 um `mfs` (vset to `sset`), `mfw` (we to `swe`) on 4/40 um sinks, 0.3/60 um `mfc` (vset to `sc`) on a 1/10 um sink, all on `bn` |
+| Input followers | none | sg13_hv_nmos 10/10 um `mfs` (vset to `sset`), `mfw` (we to `swe`) and 0.3/60 um `mfc` (vset to `sc`), each on a 4/40 um sink on `bn` |
 | Input pair `m1`, `m2` | sg13_hv_pmos 80/0.6 um on `vset` and `we` | sg13_hv_pmos 60/0.8 um on `sset` and `swe` |
-| Tail `mt` | sg13_hv_pmos 5/20 um on `bp` | sg13_hv_pmos 10/20 um on `bp` |
+| Tail `mt` | sg13_hv_pmos 5/20 um on `bp` | sg13_hv_pmos 12/20 um on `bp` |
 | Drain of `m1`, `mc1` | sg13_hv_pmos 20/1 um, gate on `vset` | sg13_hv_pmos 40/1 um, gate on `sc` |
 | Mirror `m3`, `m4` | sg13_hv_nmos 12/8 um | the same |
 | Follower `mb` | sg13_hv_pmos 20/1 um from `o` onto `gate`, n-well on its source, fed by 1/20 um `mbs` on `bp` | none |
 | Lead `mr` and gate capacitor `cg` | sg13_hv_nmos 1/10 um from the output to `x`, 25 cap_cmim units of 23 x 23 um from `x` to `vss`, about 20 pF | the same |
 | Lag `mr2` and capacitor `c2` | sg13_hv_nmos 4/10 um from the output to `y`, 4 cap_cmim units of 18 x 18 um from `y` to `vss`, about 2 pF | the same |
-| Gate `r` of `mr` and `mr2` | diode sg13_hv_nmos 16/10 um `mrr` on the output, fed by sg13_hv_pmos 0.5/20 um `mrs` on `bp`; `mrd`, the same as `mrs`, feeds `d1` | the same, `mrr` 20/10 um |
+| Gate `r` of `mr` and `mr2` | diode sg13_hv_nmos 16/10 um `mrr` on the output, fed by sg13_hv_pmos 0.5/20 um `mrs` on `bp`; `mrd`, the same as `mrs`, feeds `d1` | the same, `mrr` 17/10 um |
 | Settling path | sg13_hv_pmos 0.3/1 um `md` from `tail` with its gate on `o` into `t`, against 0.5/10 um `msk` on `bn` and the 0.3/40 um diode `msn`; sg13_hv_nmos 2/2 um `mset` from `we` to `vsink` | sg13_hv_pmos 20/1 um `md` from `gate` with its gate on `sc`, the 1/10 um diode `msn` and 16/10 um `msq`, against 0.5/20 um `msk` on `bp` and the 0.3/80 um diode `msp`; sg13_hv_pmos 0.3/4 um `mset` from `vdd` to `we` |
 
 The gain of the stage is the pair's gm over the output conductance of `m2`, `m4` and `mrs`, independent of the current while the pair and the mirror stay in weak inversion (R20). The settling path turns `mset` on once the output has moved past the cascode's cut-off, and drives the electrode back toward the set point (R11).
@@ -41,27 +41,27 @@ Below some tens of kHz `r` follows the output through `mrr`, and the 185 fF of g
 
 ### Figures
 
-From `make amplifiers` on commit 7de3878 (the schematics of commit e41afbf, each amplifier on its own with `loop_bias` and its output node held by a source behind a 1 MH inductor: `o` in `ota_ox`, brought out as a port in the run's copy of the netlist, with 40 fF on `gate` for the cascode, and `gate` in `ota_red`). The offsets are the input voltage less the set point at which the held node takes no current, with the cascode gate at 0.9 V, 1.2 V and 1.5 V (ox) or 0.9 V, 1.3 V and 1.7 V (red) at set points of 0.5 V and 2.0 V, and at the ends of each set-point window at the middle gate. The gain over the span is the gate span over the change of that offset.
+From `make amplifiers` on commit a060360 (each amplifier on its own with `loop_bias` and its output node held by a source behind a 1 MH inductor: `o` in `ota_ox`, brought out as a port in the run's copy of the netlist, with 40 fF on `gate` for the cascode, and `gate` in `ota_red`). The offsets are the input voltage less the set point at which the held node takes no current, with the cascode gate at 0.9 V, 1.2 V and 1.5 V (ox) or 0.9 V, 1.3 V and 1.7 V (red) at set points of 0.5 V and 2.0 V, and at the ends of each set-point window at the middle gate. The gain over the span is the gate span over the change of that offset.
 
 | Channel | Corner | Offset at low gate (mV) | Offset at middle gate (mV) | Offset at high gate (mV) | Offset at low set point (mV) | Offset at high set point (mV) | Gain over the span | Input noise, 1 Hz to 1.25 kHz (uV rms) |
 |---|---|---|---|---|---|---|---|---|
 | ox | typical | 1.93 | 0.04 | -1.92 | -1.19 | 1.15 | 156 | 27.6 |
-| red | typical | 1.44 | 0.08 | -1.35 | -1.26 | 1.08 | 287 | 38.6 |
+| red | typical | 1.40 | 0.05 | -1.38 | -1.29 | 1.05 | 288 | 37.6 |
 | ox | slow_cold | 3.07 | 1.40 | -0.31 | 0.38 | 2.29 | 177 | 26.9 |
-| red | slow_cold | 1.46 | 0.21 | -1.11 | -0.97 | 1.08 | 311 | 37.2 |
+| red | slow_cold | 1.42 | 0.18 | -1.14 | -1.01 | 1.04 | 313 | 36.1 |
 | ox | fast_hot | 0.05 | -2.11 | -5.15 | -3.70 | -0.73 | 115 | 28.7 |
-| red | fast_hot | 1.35 | -0.13 | -1.70 | -1.65 | 1.03 | 262 | 40.8 |
+| red | fast_hot | 1.31 | -0.16 | -1.72 | -1.68 | 1.00 | 264 | 39.7 |
 
 Gm is the output current per input volt into the held output at 0.01 Hz, Rout the output resistance at DC, and the lead and lag are 1/gds of `mr` and `mr2` at the operating point of the middle gate. Co is from an AC run with the inputs held: the held node's susceptance less that of the lead and lag branches, over 2 pi f. The poles and zeros are those of Rout in parallel with the lead and `cg`, the lag and `c2`, and Co at 10 kHz; in `ota_red` the cascode's gate adds to Co in the loop. The gain above the zero is Gm times Rout in parallel with the lead, and above the lag Gm times Rout, the lead and the lag in parallel.
 
 | Channel | Corner | Gm (nS) | Rout (MOhm) | Gm Rout | Lead (MOhm) | Lag (MOhm) | Co at 1, 10, 100 kHz (fF) | Output pole (Hz) | Zero (Hz) | Lag pole (Hz) | Lag zero (Hz) | Co pole (Hz) | Gain above the zero | Gain above the lag |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ox | typical | 124 | 1270 | 158 | 411 | 92.8 | 295 / 270 / 88 | 4.46 | 19.4 | 198 | 877 | 8.95e+03 | 38.6 | 8.9 |
-| red | typical | 196 | 1482 | 291 | 477 | 114 | 339 / 307 / 84 | 3.82 | 16.8 | 167 | 712 | 6.53e+03 | 70.7 | 17.0 |
+| ox | typical | 124 | 1268 | 157 | 411 | 92.8 | 295 / 270 / 88 | 4.46 | 19.4 | 198 | 877 | 8.96e+03 | 38.5 | 8.9 |
+| red | typical | 235 | 1237 | 291 | 405 | 97.2 | 314 / 291 / 87 | 4.57 | 19.7 | 198 | 837 | 8.06e+03 | 71.8 | 17.3 |
 | ox | slow_cold | 119 | 1491 | 178 | 406 | 86.9 | 300 / 277 / 92 | 3.58 | 17.9 | 180 | 852 | 9.1e+03 | 38.1 | 8.2 |
-| red | slow_cold | 187 | 1688 | 316 | 454 | 106 | 335 / 308 / 88 | 3.17 | 16 | 157 | 697 | 6.86e+03 | 67.0 | 15.3 |
-| ox | fast_hot | 127 | 1054 | 134 | 426 | 102 | 291 / 261 / 84 | 5.66 | 20.8 | 218 | 890 | 8.71e+03 | 38.6 | 9.7 |
-| red | fast_hot | 203 | 1310 | 265 | 510 | 126 | 346 / 305 / 79 | 4.59 | 17.4 | 177 | 717 | 6.12e+03 | 74.4 | 19.0 |
+| red | slow_cold | 225 | 1409 | 316 | 386 | 90.3 | 309 / 291 / 91 | 3.78 | 18.8 | 186 | 820 | 8.51e+03 | 68.0 | 15.6 |
+| ox | fast_hot | 127 | 1051 | 134 | 426 | 102 | 291 / 261 / 84 | 5.67 | 20.8 | 218 | 890 | 8.71e+03 | 38.6 | 9.7 |
+| red | fast_hot | 243 | 1099 | 267 | 433 | 107 | 320 / 291 / 82 | 5.46 | 20.5 | 210 | 844 | 7.51e+03 | 75.5 | 19.3 |
 
 | Corner | Supply of `loop_bias` and both amplifiers (nA) | cg (pF) | c2 (pF) | Follower gm (nS) | Follower's own load (fF) | Follower pole on 40 fF (kHz) |
 |---|---|---|---|---|---|---|
@@ -79,26 +79,26 @@ The start-up sinks current from `bp` through `ms` while the node `x` is high. `x
 
 ## Operating point
 
-The loops and the reference are a high-gain network at nanoamperes. The benches set `.options gmin=1e-15 abstol=1e-16 itl1=1000` and no `.nodeset`: ngspice finds each operating point by gmin and source stepping, its transient fallback is off, and a run without an operating point fails its row. With the settling path (`signoff sim --schematic`, commit ddce7ba) the oxidation loop's operating point is found or not with femtoampere changes wherever its settling device conducts: `loops` at slow_cold and the settling state of `stability` at typical on 100 Ohm and at slow_cold on 10 kOhm find none. At zero electrode current the settling node `t` of `ota_ox` balances `md` against `msk` at about 0.5 nA to within femtoamperes (6e-11 S at slow_cold, against 2e-8 S at 20 pA); with the settling device carrying 1 uA, `md` takes 7.2 nA of the 8.7 nA tail and leaves the input pair 0.74 nA each.
+The loops and the reference are a high-gain network at nanoamperes. The benches set `.options gmin=1e-15 abstol=1e-15 itl1=1000` and no `.nodeset`: ngspice finds each operating point by gmin and source stepping, its transient fallback is off, and a run without an operating point fails its row. At zero electrode current the settling node `t` of `ota_ox` balances `md` against `msk` at about 0.5 nA to within femtoamperes (6e-11 S at slow_cold, against 2e-8 S at 20 pA, `signoff sim --schematic`, commit ddce7ba), and with an abstol of 0.1 fA the `loops` run at slow_cold found no operating point there. With 1 fA the same run finds it at every corner (`signoff sim signoff/frontend.toml loops --schematic`, commit 495d1b9: 51.1, 44.9 and 58.6 nA at typical, slow_cold and fast_hot). With the settling device carrying 1 uA, `md` takes 7.2 nA of the 8.7 nA tail and leaves the input pair 0.74 nA each, and the settling state of `stability` at typical on 100 Ohm and at slow_cold on 10 kOhm found no operating point on commit ddce7ba.
 
 ## Weak OTA
 
-The gain of a stage in weak inversion does not depend on its current (R20), and a wider tail raises the pair's gm and the output conductance together. The `weak_ota` fault therefore shortens the mirror that sets the output conductance: `ota_ox`'s `m3` and `m4` at 0.45 um instead of 8 um. Beside it, the tail widened 30 and 100 times (5/20 um to 150/20 um and 500/20 um), from the same run (`make amplifiers`, commit 7de3878), at the gate levels and set points of the figures above:
+The gain of a stage in weak inversion does not depend on its current (R20), and a wider tail raises the pair's gm and the output conductance together. The `weak_ota` fault therefore shortens the mirror that sets the output conductance: `ota_ox`'s `m3` and `m4` at 0.45 um instead of 8 um. Beside it, the tail widened 30 and 100 times (5/20 um to 150/20 um and 500/20 um), from the same run (`make amplifiers`, commit a060360), at the gate levels and set points of the figures above:
 
 | Corner | Variant | Offset at 0.9 V gate (mV) | Offset at 1.2 V (mV) | Offset at 1.5 V (mV) | Offset at set point 0.3 V (mV) | Offset at 0.7 V (mV) | Gain over the span | Gm Rout | Supply (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | design | 1.93 | 0.04 | -1.92 | -1.19 | 1.15 | 156 | 158 | 45.8 |
-| typical | mirror 0.45 um | -2.46 | -11.65 | -21.00 | -12.83 | -10.61 | 32 | 30 | 45.8 |
-| typical | tail x30 | 2.73 | 0.85 | -1.05 | -0.30 | 1.88 | 159 | 160 | 299 |
-| typical | tail x100 | 3.06 | 1.17 | -0.72 | 0.05 | 2.17 | 159 | 160 | 912 |
-| slow_cold | design | 3.07 | 1.40 | -0.31 | 0.38 | 2.29 | 177 | 178 | 40.2 |
-| slow_cold | mirror 0.45 um | 4.75 | -4.56 | -13.95 | -5.54 | -3.70 | 32 | 31 | 40.2 |
-| slow_cold | tail x30 | 3.72 | 2.02 | 0.33 | 1.07 | 2.85 | 177 | 179 | 258 |
-| slow_cold | tail x100 | 4.00 | 2.27 | 0.59 | 1.35 | 3.08 | 176 | 178 | 786 |
-| fast_hot | design | 0.05 | -2.11 | -5.15 | -3.70 | -0.73 | 115 | 134 | 52.8 |
-| fast_hot | mirror 0.45 um | -11.27 | -20.31 | -30.51 | -21.83 | -19.01 | 31 | 29 | 52.8 |
-| fast_hot | tail x30 | 1.13 | -0.97 | -3.28 | -2.39 | 0.29 | 136 | 141 | 349 |
-| fast_hot | tail x100 | 1.54 | -0.55 | -2.79 | -1.93 | 0.68 | 139 | 142 | 1.06e+03 |
+| typical | design | 1.93 | 0.04 | -1.92 | -1.19 | 1.15 | 156 | 157 | 50 |
+| typical | mirror 0.45 um | -2.46 | -11.65 | -21.00 | -12.83 | -10.61 | 32 | 30 | 50 |
+| typical | tail x30 | 2.73 | 0.85 | -1.05 | -0.30 | 1.88 | 159 | 160 | 303 |
+| typical | tail x100 | 3.06 | 1.17 | -0.72 | 0.05 | 2.17 | 159 | 160 | 916 |
+| slow_cold | design | 3.07 | 1.40 | -0.31 | 0.38 | 2.29 | 177 | 178 | 43.8 |
+| slow_cold | mirror 0.45 um | 4.75 | -4.56 | -13.95 | -5.54 | -3.70 | 32 | 31 | 43.8 |
+| slow_cold | tail x30 | 3.72 | 2.02 | 0.33 | 1.07 | 2.85 | 177 | 179 | 262 |
+| slow_cold | tail x100 | 4.00 | 2.27 | 0.59 | 1.35 | 3.08 | 176 | 178 | 790 |
+| fast_hot | design | 0.05 | -2.11 | -5.15 | -3.70 | -0.73 | 115 | 134 | 57.5 |
+| fast_hot | mirror 0.45 um | -11.27 | -20.31 | -30.51 | -21.83 | -19.01 | 31 | 29 | 57.5 |
+| fast_hot | tail x30 | 1.13 | -0.97 | -3.28 | -2.39 | 0.29 | 136 | 141 | 353 |
+| fast_hot | tail x100 | 1.54 | -0.55 | -2.79 | -1.93 | 0.68 | 139 | 142 | 1.07e+03 |
 
 The short mirror cuts the gain to 29 to 32 at every corner and moves the offset to -14 mV to -31 mV at a 1.5 V gate, where the oxidation loop runs at its highest currents, so the `hold` row must fail on it. The tail 30 or 100 times wider draws 0.2 uA to 1 uA more, keeps the gain over the span at 136 to 177 and moves the offsets up by 0.6 mV to 2.4 mV: the pair and the mirror stay in weak inversion, and the gain with them.
 
