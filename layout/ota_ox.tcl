@@ -25,16 +25,7 @@ if {[catch {
     set trunks [side_channel $arrays {x y gate vdd t vss bp bn vsink vset we tail a d1 r o}]
     set bottom [tcl::mathfunc::min {*}[lmap array $arrays {lindex [dict get $array outline] 1}]]
 
-    # y runs down its trunk to the middle of the lower row of c2, and the ties
-    # of cg pass above c2, clear of its TopMetal1
-    set plate [dict get [cap_block::geometry 18 2 2] plate]
-    set lag [channel_capacitor $trunks y vss [list size 18 columns 2 rows 2 y $bottom \
-        top_y [expr {$bottom + $plate / 2.0}] name c2]]
-    lassign [dict get $lag box] lag_left lag_bottom lag_right lag_top
-    set clear [expr {[dict get $::cap_array::rules top_width] / 2.0 + [dict get $::cap_array::rules top_space]}]
-    set capacitor [channel_capacitor $trunks x vss [list size 23 columns 5 rows 5 y $bottom \
-        right [expr {$lag_left - $side_channel::gap}] \
-        avoid [list [expr {$lag_bottom - $clear}] [expr {$lag_top + $clear}]]]]
+    set lag [lead_capacitors $trunks $bottom]
 
     # ports, in the schematic's order, at the foot of the cell
     set foot [expr {min([lindex [dict get $lag box] 1], $bottom) - 1.0}]

@@ -300,3 +300,20 @@ proc label_trunks {trunks ports {edge {}}} {
     }
     select clear
 }
+
+# lead_capacitors TRUNKS BOTTOM: c2 from y to vss beside the channel and cg
+# from x to vss behind it, both from BOTTOM up; returns c2
+#
+# y runs down its trunk to the middle of the lower row of c2, and the ties of
+# cg pass above c2, clear of its TopMetal1.
+proc lead_capacitors {trunks bottom} {
+    set plate [dict get [cap_block::geometry 18 2 2] plate]
+    set lag [channel_capacitor $trunks y vss [list size 18 columns 2 rows 2 y $bottom \
+        top_y [expr {$bottom + $plate / 2.0}] name c2]]
+    lassign [dict get $lag box] lag_left lag_bottom lag_right lag_top
+    set clear [expr {[dict get $::cap_array::rules top_width] / 2.0 + [dict get $::cap_array::rules top_space]}]
+    channel_capacitor $trunks x vss [list size 23 columns 5 rows 5 y $bottom \
+        right [expr {$lag_left - $::side_channel::gap}] \
+        avoid [list [expr {$lag_bottom - $clear}] [expr {$lag_top + $clear}]]]
+    return $lag
+}
