@@ -104,30 +104,30 @@ The plan of the front end carries thirty design-review findings (R1 to R30), eac
      - The reduction cascode's n-well is to be driven by an always-on follower of the electrode, so that its substrate current comes from the follower and not from the electrode.
      - Not built. The ``reset`` bench still places the kit's n-well diode from ``we_red`` to ``vss`` and ``reset_leak`` misses at fast_hot (``frontend:spec:reset_leak``); the follower, its current in the ``loops`` row and ``make budget`` at fast_hot belong to the well follower's work.
    * - R24
-     - amplifiers redrawn, margin FIGURE_R24
+     - amplifiers redrawn, margin open
      - ``ota_ox`` and ``ota_red`` have one mirror between a pmos input pair and the output. The output conductance is set by the pair's short channel, and the vset side's drain sits on a cascode whose gate follows the set point, so the balance point follows the set point. The output carries the 20 pF lead behind a MOS resistor and a 2 pF lag behind a resistor of a quarter of it, both with the capacitor's bottom plate on ``vss``, so the output node keeps only tens of fF. The oxidation amplifier drives the cascode gate through a pmos follower. Pair and mirror devices are 48 um2 to 96 um2.
-     - TEST_R24
+     - ``stability`` reads 35.1 degrees at slow_cold, 1 nF and 100 Ohm in ``signoff run`` on the extracted cells of commit 495d1b9, 9 of 27 grid runs under 45 degrees, against 43.7 to 46.1 degrees on the schematics (``signoff sim --schematic``, commit ddce7ba) and 45.8 to 47.7 degrees from the dense hand sweep (``make loopmodel``, commit 7de3878). ``hold`` reads 4.44 mV at most in the same run. ``hold_mc`` has no figure there (see R25). ``noise`` reads 1.17 to 1.87 pA (``frontend:spec:stability``, ``parcel:noise:one_conversion``).
    * - R25
-     - FIGURE_R25
+     - open
      - The settling path gives each electrode a second device, so the loop has one operating point at zero current as well as across the range. The benches start from the DC operating point without nodesets.
-     - TEST_R25
+     - ``loops`` finds its operating point at zero current at every corner and reads 57.6 to 65.6 nA in ``signoff run`` on the extracted cells of commit 495d1b9, missing 65 nA at fast_hot. 4 of the 80 ``hold_mc`` runs of that run find no operating point (samples 1 and 17), which is not traced yet (``frontend:spec:hold_mc``, ``frontend:spec:loops``).
    * - R26
      - open
      - The reduction cascode is to be narrowed and its drain junction counted as error once its well sits on the follower.
      - Not built; it belongs to the well follower's work with R23.
    * - R27
-     - FIGURE_R27
+     - benches done
      - Every loop bench starts from the DC operating point by gmin and source stepping, and the transient fallback is off, so a run that finds no operating point fails its row.
-     - TEST_R27
+     - The loop benches hold no ``.nodeset`` and keep ``optran`` off (commit ddce7ba). The Cdl dV/dt check belongs to the conversion bench, which is not built.
    * - R28
-     - FIGURE_R28
+     - built, window row met on the corners
      - The balance point follows the set point: in ``ota_ox`` the vset-side cascode's gate is ``vset``, in ``ota_red`` a follower of ``vset`` one nmos gate-source voltage below it.
-     - TEST_R28
+     - ``hold`` runs at both ends of each window and reads 4.44 mV at most in ``signoff run`` on the extracted cells of commit 495d1b9. The mismatch row has no figure (R25).
    * - R29
      - open
      - About 1 pF from the reduction cascode's well to the electrode is to hold the well through a fast conversion, the follower holding only its DC level.
      - Not built; it belongs to the well follower's work with R23.
    * - R30
-     - FIGURE_R30
+     - open
      - The settling device conducts only once the amplifier's output has gone past the cascode's cut-off; the stability bench also measures each channel with its settling device at its largest drive.
-     - TEST_R30
+     - ``stability_settling`` reads -7.7 to 21.4 degrees in ``signoff run`` on the extracted cells of commit 495d1b9, against 46.8 to 72.0 degrees on the schematics where an operating point was found (commit ddce7ba) (``frontend:spec:stability_settling``).
