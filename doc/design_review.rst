@@ -58,7 +58,7 @@ The plan of the front end carries thirty design-review findings (R1 to R30), eac
    * - R12
      - loops built, noise open
      - The loop gain is about 100 (oxidation) and 200 (reduction), the cascode gate carries about 20 pF with a MOS lead resistor, and the noise bench keeps the double layer of the Randles load with a noiseless series resistor.
-     - The ``noise`` bench on the extracted loops reads 1.04, 1.09 and 0.96 pA over 1 Hz to 1.25 kHz at 20 pA (typical, slow_cold, fast_hot; ``signoff run``, commit 270c0f5), inside the 5 pA stretch row, and ``make trnoise`` agrees within 6 % (``doc/noise_check.md``). That is 5 % of 20 pA against the plan's 1 % for one conversion (``parcel:noise:one_conversion``). ``stability`` misses 45 degrees at 1 nF and 100 Ohm (``frontend:spec:stability``, ``doc/loops.md``).
+     - The ``noise`` bench on the extracted loops reads 1.56, 1.87 and 1.17 pA over 1 Hz to 1.25 kHz at 20 pA (typical, slow_cold, fast_hot; ``signoff sim``, commit b50c2bc), inside the 5 pA stretch row. ``make trnoise`` agreed within 6 % on the first amplifiers (commit ab7bf79, ``doc/noise_check.md``). That is up to 9.3 % of 20 pA against the plan's 1 % for one conversion (``parcel:noise:one_conversion``). ``stability`` misses 45 degrees at 1 nF and 100 Ohm (``frontend:spec:stability``, ``doc/loops.md``).
    * - R13
      - open
      - ``supply_ua`` is averaged from the falling edge of ``frame`` to the later decision, and the wake-up average from the falling edge of ``pd`` is printed beside it.
@@ -130,4 +130,4 @@ The plan of the front end carries thirty design-review findings (R1 to R30), eac
    * - R30
      - open
      - The settling device conducts only once the amplifier's output has gone past the cascode's cut-off; the stability bench also measures each channel with its settling device at its largest drive.
-     - ``stability_settling`` reads -7.7 to 21.4 degrees in ``signoff run`` on the extracted cells of commit 495d1b9, against 46.8 to 72.0 degrees on the schematics where an operating point was found (commit ddce7ba) (``frontend:spec:stability_settling``).
+     - ``stability_settling`` reads -7.7 to 21.4 degrees in ``signoff run`` on the extracted cells of commit 495d1b9, against 46.8 to 72.0 degrees on the schematics where an operating point was found (commit ddce7ba) (``frontend:spec:stability_settling``). On 1 nF and 100 Ohm the reduction loop keeps oscillating about its set point after charge below it, and at the hot corners ``mset`` of ``ota_red`` conducts in regulation (``frontend:spec:electrode``, ``frontend:spec:error``).

@@ -1,6 +1,6 @@
 # Integrators
 
-Each channel integrates its electrode current on one node, `vc`, whose total capacitance after extraction is trimmed to 200 fF. The cascode carries the electrode current onto `vc`. The reset switch holds `vc` at `vpre` while `frame` is high, and the node swings by 75 mV at 20 pA and by 1 V at large currents once it is released. `integrator_ox` discharges `vc` from 2.0 V and `integrator_red` charges it from 0.2 V. The cascode gate is driven by a bench source until the OTA exists.
+Each channel integrates its electrode current on one node, `vc`, whose total capacitance after extraction is trimmed to 200 fF. The cascode carries the electrode current onto `vc`. The reset switch holds `vc` at `vpre` while `frame` is high, and the node swings by 75 mV at 20 pA and by 1 V at large currents once it is released at the falling edge of `frame`. The channel's decision latch closes the reset switch again at that channel's decision and holds it closed until the next falling edge of `frame`, so a channel that decides early stays at its start level and its electrode stays held. `integrator_ox` discharges `vc` from 2.0 V and `integrator_red` charges it from 0.2 V. In the integrator benches a source drives the cascode gate, and in `loop_ox` and `loop_red` the loop amplifier drives it (`doc/loops.md`).
 
 ## Ports
 

@@ -16,7 +16,7 @@ In both loops `vset` is the amplifier's non-inverting input and `we` its inverti
 
 ## Loop amplifier
 
-One input pair cannot serve both set-point ranges at a 3.0 V supply, so there are two amplifiers. `ota_ox` has a pmos pair, for `vset_ox` from 0.3 V to 0.7 V. `ota_red` moves both inputs down by an nmos source follower each into a pmos pair, for `vset_red` from 1.5 V to 2.5 V. In both the pair works into one nmos mirror, `m3` and `m4`, and the output is the drain of `m2` and `m4`. In `ota_red` that node is `gate`, on the cascode gate. In `ota_ox` it is the inner node `o`, and the pmos source follower `mb` moves it up by a source-gate voltage onto `gate`. `mc1`, with its gate on the set point (on the shifted set point `sc` in `ota_red`), sets the drain voltage of `m1`.
+One input pair cannot serve both set-point ranges at a 3.0 V supply, so there are two amplifiers. `ota_ox` has a pmos pair, for `vset_ox` from 0.3 V to 0.7 V. At fast_hot_low the oxidation loop holds its electrode 20.9 mV off at 0.7 V and 600 nA, beyond the 10 mV of the electrode row (`signoff sim signoff/frontend.toml hold --corner fast_hot_low`, commit b50c2bc). `ota_red` moves both inputs down by an nmos source follower each into a pmos pair, for `vset_red` from 1.5 V to 2.5 V. In both the pair works into one nmos mirror, `m3` and `m4`, and the output is the drain of `m2` and `m4`. In `ota_red` that node is `gate`, on the cascode gate. In `ota_ox` it is the inner node `o`, and the pmos source follower `mb` moves it up by a source-gate voltage onto `gate`. `mc1`, with its gate on the set point (on the shifted set point `sc` in `ota_red`), sets the drain voltage of `m1`.
 
 | Device | `ota_ox` | `ota_red` |
 |---|---|---|
@@ -31,7 +31,7 @@ One input pair cannot serve both set-point ranges at a 3.0 V supply, so there ar
 | Gate `r` of `mr` and `mr2` | diode sg13_hv_nmos 16/10 um `mrr` on the output, fed by sg13_hv_pmos 0.5/20 um `mrs` on `bp`; `mrd`, the same as `mrs`, feeds `d1` | the same, `mrr` 17/10 um |
 | Settling path | sg13_hv_pmos 0.3/1 um `md` from `tail` with its gate on `o` into `t`, against 0.5/10 um `msk` on `bn` and the 0.3/40 um diode `msn`; sg13_hv_nmos 2/2 um `mset` from `we` to `vsink` | sg13_hv_pmos 20/1 um `md` from `gate` with its gate on `sc`, the 1/10 um diode `msn` and 16/10 um `msq`, against 0.5/20 um `msk` on `bp` and the 0.3/80 um diode `msp`; sg13_hv_pmos 0.3/4 um `mset` from `vdd` to `we` |
 
-The gain of the stage is the pair's gm over the output conductance of `m2`, `m4` and `mrs`, independent of the current while the pair and the mirror stay in weak inversion (R20). The settling path turns `mset` on once the output has moved past the cascode's cut-off, and drives the electrode back toward the set point (R11).
+The gain of the stage is the pair's gm over the output conductance of `m2`, `m4` and `mrs`, independent of the current while the pair and the mirror stay in weak inversion (R20). The settling path turns `mset` on once the output has moved past the cascode's cut-off, and drives the electrode back toward the set point (R11). This holds on the settle row's load of 100 nF and 1 kOhm. On 1 nF and 100 Ohm the reduction loop does not settle after power-up or after charge below its set point, and it keeps oscillating by about 80 mV about it in a limit cycle between the cascode and the settling source, because the settling state has no phase margin there (`frontend:spec:stability_settling`, `frontend:spec:electrode`). At the hot corners, at the upper set points and at 3.0 V from a 2.0 V set point, `mset` of `ota_red` conducts while the loop regulates, and the cascode carries its current onto `vc` as signal (`frontend:spec:error`).
 
 ### Lead and lag
 
