@@ -46,6 +46,10 @@ A whole sign-off runs nine bench runs and two planted faults. From commit 49ff9f
 | 2 cores (`taskset -c 0,1`) | 7c6851b | 236.6 | 356.6 |
 | 8 cores | 24a62ed | 317.8 | 810.4 |
 | 2 cores (`taskset -c 0,1`) | 24a62ed | 548.4 | 857.4 |
+| 6 cores (`taskset -c 2-7`, beside the 2-core run) | 6d3822a | 2066.2 | 10072.8 |
+| 2 cores (`taskset -c 0,1`) | 6d3822a | 5007.4 | 9115.3 |
+
+On commit 6d3822a the loop benches take most of the time. Summed over the 6-core run's bench runs, `stability` took 3,981 s (33 runs), `hold_mc` 2,822 s (80 runs), `trim` 1,362 s (3 runs), `hold` and the `weak_ota` fault 1,049 s (36 runs), and the rest 500 s. The 2-core run's spec group took 4,091 s and its faults 696 s, so CI misses 60 minutes on 2 cores (`parcel:runtime:two_cores`).
 
 | Hand sizing (`make sizing`, commit 0fb0485, outside CI) | Wall (s) | Core-seconds |
 |---|---|---|
